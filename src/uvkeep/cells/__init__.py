@@ -1,0 +1,57 @@
+"""The cell manifest: one row per cell built so far.
+
+Each row names the cell's generator module, its declared pin order (the order of the CDL
+subcircuit line, of the Verilog module and of the LEF pins), pin directions, the logic
+function, and its drive (scales the Liberty output-load index).
+"""
+
+import importlib
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    generator: str                 # module under uvkeep.cells
+    pins: tuple                    # declared pin order: signal pins, then VPWR VGND (and VPB VNB)
+    directions: dict               # pin -> input / output / inout
+    function: dict = field(default_factory=dict)   # output pin -> Liberty function
+    drive: int = 1
+    kind: str = "logic"            # logic, tap, fill
+
+    @property
+    def inputs(self):
+        return [p for p in self.pins if self.directions[p] == "input"]
+
+    @property
+    def outputs(self):
+        return [p for p in self.pins if self.directions[p] == "output"]
+
+    @property
+    def supplies(self):
+        return [p for p in self.pins if self.directions[p] == "inout"]
+
+    def module(self):
+        return importlib.import_module(f"uvkeep.cells.{self.generator}")
+
+
+_SUPPLY = {"VPWR": "inout", "VGND": "inout"}
+
+CELLS = {
+    c.name: c
+    for c in [
+        Cell("INV_2", "inv_2", ("A", "Y", "VPWR", "VGND"),
+             {"A": "input", "Y": "output", **_SUPPLY}, {"Y": "!A"}, drive=2),
+        Cell("TAP_1", "tap_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="tap"),
+        Cell("FILL_1", "fill_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="fill"),
+    ]
+}
+
+LOGIC_CELLS = [c for c in CELLS.values() if c.kind == "logic"]
+
+
+def cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"no cell {name!r} in the uvkeep manifest (cells: {', '.join(CELLS)})")
