@@ -1,0 +1,300 @@
+"""The characteriser: ngspice benches on a cell's extracted netlist that fill the Liberty
+tables (uvkeep library specification, sections 4.7, 5.1 and 5.2).
+
+Sessions: one ngspice session per (cell, corner, arc, input edge), loading the model
+library once and stepping through every table point in its .control block (alterparam,
+reset, tran, meas); one session per (cell, corner) for leakage (one `op` per input state).
+
+Definitions (the Liberty header states the same thresholds):
+- input ramp: linear, full swing in input_transition / 0.6, so that its 20-80% time equals
+  the index value (slew thresholds 20/80, slew_derate_from_library 1.0);
+- delay: input 50% to output 50%; transition: output 20-80%;
+- internal energy (rise_power / fall_power, pJ): energy drawn from VPWR over the window,
+  less the leakage of the settled state over the window, less C_load*V^2/2. This is the
+  split the kit's own libraries use: the output-rise figure keeps the half of C*V^2 that is
+  dissipated in the pull-up, the output-fall figure loses the half that was stored, so each
+  rise+fall pair sums to the cell's internal energy alone and OpenSTA adds the load's
+  switching power (C*V^2/2 per transition) itself;
+- input capacitance: charge the input source delivers during its ramp, over VDD, at the
+  nominal point (values table liberty.nominal_point), for the rising and the falling edge;
+- leakage: power drawn from VPWR at the DC operating point of each input state.
+"""
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from uvkeep.cells import cell as manifest_cell
+from uvkeep.char import ngspice
+from uvkeep.template import values
+
+T_DELAY_NS = 0.1           # input edge starts here
+SETTLE_NS = 1.0            # settling time after the input ramp ends, plus per-load term
+SETTLE_NS_PER_PF = 60.0
+FINAL_TOL = 0.002          # output must end within this fraction of VDD of its rail
+
+
+@dataclass(frozen=True)
+class Arc:
+    related_pin: str       # input
+    pin: str               # output
+    sense: str             # positive_unate / negative_unate / non_unate
+    side: tuple            # ((pin, 0/1), ...) side inputs that sensitise the arc
+
+
+def _func(expr):
+    from liberty.boolean_functions import parse_boolean_function
+    return parse_boolean_function(expr)
+
+
+def _evaluate(f, assignment):
+    import sympy
+    sym = {s: bool(assignment[str(s)]) for s in f.free_symbols}
+    v = f.subs(sym)
+    if v not in (sympy.true, sympy.false):
+        raise ValueError(f"function {f} not decided by {assignment}")
+    return int(bool(v))
+
+
+def timing_arcs(c):
+    """Arcs of a combinational cell from its manifest function, each with the first side
+    assignment that sensitises it and its unateness over all side assignments."""
+    arcs = []
+    for out, expr in c.function.items():
+        f = _func(expr)
+        used = {str(s) for s in f.free_symbols}
+        unknown = used - set(c.inputs)
+        if unknown:
+            raise ValueError(f"{c.name}: function of {out} names unknown pins {sorted(unknown)}")
+        for inp in [p for p in c.inputs if p in used]:
+            others = [p for p in c.inputs if p != inp]
+            senses, first = set(), None
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                a = dict(zip(others, bits))
+                lo, hi = _evaluate(f, {**a, inp: 0}), _evaluate(f, {**a, inp: 1})
+                if lo == hi:
+                    continue
+                senses.add("positive_unate" if hi > lo else "negative_unate")
+                if first is None:
+                    first = tuple(sorted(a.items()))
+            if not senses:
+                continue
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            arcs.append(Arc(inp, out, sense, first))
+    return arcs
+
+
+def leakage_states(c):
+    """Every input state, with its Liberty `when` string (no `when` for a cell without inputs)."""
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(c.inputs)):
+        a = dict(zip(c.inputs, bits))
+        when = "&".join(p if v else "!" + p for p, v in a.items())
+        states.append((a, when))
+    return states
+
+
+def table_index(drive):
+    lib = values()["liberty"]
+    return (list(lib["input_transition_ns"]),
+            [round(b * drive, 9) for b in lib["output_load_base_pf"]])
+
+
+def nominal_point(drive):
+    n = values()["liberty"]["nominal_point"]
+    return n["input_transition_ns"], round(n["output_load_pf_per_drive"] * drive, 9)
+
+
+def max_capacitance(load_index):
+    """max_capacitance of an output: the largest load of its own index (values table)."""
+    if not load_index:
+        raise ValueError("empty load index")
+    return max(load_index)
+
+
+def _node(pin):
+    return "n_" + pin.lower()
+
+
+def _instance(c):
+    nodes = []
+    for p in c.pins:
+        if p == "VPWR":
+            nodes.append("vpwr")
+        elif p == "VGND":
+            nodes.append("vgnd")
+        else:
+            nodes.append(_node(p))
+    return f"xdut {' '.join(nodes)} {c.name}"
+
+
+def _header(c, corner_name, netlist, title):
+    cn = ngspice.corner(corner_name)
+    return [f"* uvkeep characterisation: {c.name} {title}, corner {corner_name}",
+            *ngspice.model_lines(corner_name),
+            f'.include "{Path(netlist).resolve()}"',
+            f"vpwr vpwr 0 {cn['voltage_v']}",
+            "vgnd vgnd 0 0",
+            _instance(c)]
+
+
+def _window(tin_ns, load_pf, drive):
+    ramp = tin_ns / 0.6
+    tstop = T_DELAY_NS + ramp + SETTLE_NS + SETTLE_NS_PER_PF * load_pf / max(drive, 1) * 2
+    step = min(1e-3, ramp / 20)
+    return ramp, tstop, step
+
+
+def arc_deck(c, arc, edge, corner_name, netlist):
+    """Deck of one session: `edge` is the input edge ('rise' or 'fall'); returns
+    (deck text, expected names, point list)."""
+    vdd = ngspice.corner(corner_name)["voltage_v"]
+    out_edge = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+    if arc.sense == "non_unate":
+        raise NotImplementedError("non_unate arcs need a side-input choice per edge")
+    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    idx1, idx2 = table_index(c.drive)
+    nom = nominal_point(c.drive)
+    lines = _header(c, corner_name, netlist, f"arc {arc.related_pin}->{arc.pin} input {edge}")
+    lines += [f".param tin={nom[0]}n cl={nom[1]}p",
+              f"vin {_node(arc.related_pin)} 0 pulse({v0} {v1} {T_DELAY_NS}n {{tin/0.6}} {{tin/0.6}} 1 2)",
+              f"cload {_node(arc.pin)} 0 {{cl}}"]
+    for p, v in arc.side:
+        lines.append(f"vside_{p.lower()} {_node(p)} 0 {vdd if v else 0.0}")
+    y, a = _node(arc.pin), _node(arc.related_pin)
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    tr_from, tr_to = (lo, hi) if out_edge == "rise" else (hi, lo)
+    ctl, expected, points = [".control"], [], []
+    grid = [(i, j, t, l) for i, t in enumerate(idx1) for j, l in enumerate(idx2)]
+    for i, j, tin, load in grid + [("n", "", nom[0], nom[1])]:
+        k = f"{i}{j}"
+        ramp, tstop, step = _window(tin, load, c.drive)
+        ctl += ["destroy all",
+                f"alterparam tin={tin}n", f"alterparam cl={load}p", "reset",
+                f"tran {step * 1e-9:.4g} {tstop * 1e-9:.6g} 0 {step * 1e-9:.4g}",
+                f"meas tran d{k} trig v({a}) val={vdd / 2} {edge}=1 targ v({y}) val={vdd / 2} {out_edge}=1",
+                f"meas tran s{k} trig v({y}) val={tr_from} {out_edge}=1 targ v({y}) val={tr_to} {out_edge}=1",
+                f"meas tran q{k} integ i(vpwr) from={T_DELAY_NS}n to={tstop}n",
+                f"meas tran l{k} find i(vpwr) at={tstop}n",
+                f"meas tran y{k} find v({y}) at={tstop}n",
+                f"meas tran c{k} integ i(vin) from={T_DELAY_NS}n to={T_DELAY_NS + ramp}n"]
+        names = [f"{m}{k}" for m in "dsqlyc"]
+        ctl += [f'echo "RES {n} $&{n}"' for n in names]
+        expected += names
+        points.append((i, j, tin, load, tstop))
+    ctl += ['echo "RES done 1"', ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n", expected, points, out_edge
+
+
+def leakage_deck(c, corner_name, netlist):
+    vdd = ngspice.corner(corner_name)["voltage_v"]
+    lines = _header(c, corner_name, netlist, "leakage")
+    for p in c.inputs:
+        lines.append(f"vin_{p.lower()} {_node(p)} 0 0")
+    for p in c.outputs:
+        lines.append(f"rkeep_{p.lower()} {_node(p)} 0 1e12")   # a DC path for an open output
+    ctl, expected = [".control"], []
+    for s, (a, _) in enumerate(leakage_states(c)):
+        ctl += ["destroy all"]
+        ctl += [f"alter vin_{p.lower()} dc = {vdd if v else 0.0}" for p, v in a.items()]
+        ctl += ["op", f"let k{s} = -i(vpwr)", f'echo "RES k{s} $&k{s}"']
+        expected.append(f"k{s}")
+    ctl += ['echo "RES done 1"', ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n", expected
+
+
+@dataclass
+class Request:
+    cell: str
+    netlist: Path
+    corner: str
+    area_um2: float = None
+
+
+def _jobs(req):
+    c = manifest_cell(req.cell)
+    ngspice.check_ports(req.netlist, c.name, c.pins)
+    base = f"{c.name}__{req.corner}"
+    jobs = []
+    deck, exp = leakage_deck(c, req.corner, req.netlist)
+    jobs.append(ngspice.Job(f"{base}__leakage", deck, exp, {"req": req, "kind": "leakage"}))
+    for n, arc in enumerate(timing_arcs(c)):
+        for edge in ("rise", "fall"):
+            deck, exp, points, out_edge = arc_deck(c, arc, edge, req.corner, req.netlist)
+            jobs.append(ngspice.Job(f"{base}__arc{n}_{arc.related_pin}_{arc.pin}_{edge}", deck, exp,
+                                    {"req": req, "kind": "arc", "arc": arc, "edge": edge,
+                                     "out_edge": out_edge, "points": points}))
+    return jobs
+
+
+def _table(rows, cols, fn):
+    return [[fn(i, j) for j in range(cols)] for i in range(rows)]
+
+
+def _assemble(req, jobs, results):
+    c = manifest_cell(req.cell)
+    cn = ngspice.corner(req.corner)
+    vdd = cn["voltage_v"]
+    idx1, idx2 = table_index(c.drive)
+    data = {"cell": c.name, "corner": req.corner, "kind": c.kind, "drive": c.drive,
+            "voltage_v": vdd, "temperature_c": cn["temperature_c"], "process": cn["process"],
+            "area_um2": req.area_um2, "pins": {}, "arcs": [], "leakage": []}
+    for p in c.pins:
+        d = {"direction": c.directions[p]}
+        if p in c.function:
+            d["function"] = c.function[p]
+        data["pins"][p] = d
+    for job in jobs:
+        r, m = results[job.name], job.meta
+        if m["kind"] == "leakage":
+            for s, (_, when) in enumerate(leakage_states(c)):
+                data["leakage"].append({"when": when, "value_nw": r[f"k{s}"] * vdd * 1e9})
+            continue
+        arc, out_edge = m["arc"], m["out_edge"]
+        rail = vdd if out_edge == "rise" else 0.0
+        tab = {"delay": {}, "transition": {}, "energy": {}}
+        for i, j, tin, load, tstop in m["points"]:
+            k = f"{i}{j}"
+            if abs(r[f"y{k}"] - rail) > FINAL_TOL * vdd:
+                raise ngspice.NgspiceError(
+                    f"{job.name}: point {k}: output {r[f'y{k}']:.4g} V has not settled to {rail} V "
+                    f"by {tstop:.3g} ns")
+            if i == "n":
+                pin = data["pins"][arc.related_pin]
+                pin[f"{m['edge']}_capacitance"] = abs(r[f"c{k}"]) / vdd * 1e12
+                continue
+            e_supply = -vdd * r[f"q{k}"]
+            e_leak = -vdd * r[f"l{k}"] * (tstop - T_DELAY_NS) * 1e-9
+            e_int = e_supply - e_leak - 0.5 * load * 1e-12 * vdd ** 2
+            tab["delay"][(i, j)] = r[f"d{k}"] * 1e9
+            tab["transition"][(i, j)] = r[f"s{k}"] * 1e9
+            tab["energy"][(i, j)] = e_int * 1e12
+        a = next((x for x in data["arcs"] if x["related_pin"] == arc.related_pin and x["pin"] == arc.pin),
+                 None)
+        if a is None:
+            a = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.sense,
+                 "index_1": idx1, "index_2": idx2}
+            data["arcs"].append(a)
+        n1, n2 = len(idx1), len(idx2)
+        a[f"cell_{out_edge}"] = _table(n1, n2, lambda i, j: tab["delay"][(i, j)])
+        a[f"{out_edge}_transition"] = _table(n1, n2, lambda i, j: tab["transition"][(i, j)])
+        a[f"{out_edge}_power"] = _table(n1, n2, lambda i, j: tab["energy"][(i, j)])
+    for p in c.inputs:
+        pin = data["pins"][p]
+        if "rise_capacitance" in pin and "fall_capacitance" in pin:
+            pin["capacitance"] = 0.5 * (pin["rise_capacitance"] + pin["fall_capacitance"])
+        elif c.kind == "logic":
+            raise ngspice.NgspiceError(f"{c.name}: input {p} has no measured capacitance (no arc from it)")
+    for p in c.outputs:
+        data["pins"][p]["max_capacitance"] = max_capacitance(idx2)
+    data["cell_leakage_nw"] = sum(x["value_nw"] for x in data["leakage"]) / len(data["leakage"])
+    return data
+
+
+def characterise_many(requests, jobs, workdir):
+    """Characterise several (cell, corner) requests on one pool of `jobs` ngspice workers.
+    Returns a list of data dicts in the order of the requests."""
+    workdir = Path(workdir)
+    per_req = [_jobs(r) for r in requests]
+    results = ngspice.run_pool([j for js in per_req for j in js], jobs, workdir)
+    return [_assemble(r, js, results) for r, js in zip(requests, per_req)]

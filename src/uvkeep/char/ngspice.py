@@ -1,0 +1,160 @@
+"""ngspice runner for the characterisation benches.
+
+One run folder per job, one thread per ngspice run (.spiceinit), a pool of workers whose
+size the caller sets, and every expected measurement required by name: ngspice exits 0 when
+a .meas fails, so a missing or unparsable value fails the run.
+
+Benches print each figure as a line `RES <name> <value>` and end with `RES done 1`.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from uvkeep.template import values
+
+SPICEINIT = "set num_threads=1\nset rndseed=1\n"
+_RES = re.compile(r"^RES\s+(\S+)\s*(\S*)\s*$")
+# Lines that mean the run went wrong even when the exit code is 0.
+_BAD = re.compile(r"^\s*(error\b|.*\bfailed!|.*simulation\(s\) aborted|.*singular matrix"
+                  r"|.*timestep too small|.*no such vector|.*unknown subckt)", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    name: str                 # also the run folder's name: unique within a pool
+    deck: str                 # deck text; reads the kit through $PDK_ROOT
+    expected: list            # measurement names that must all be found
+    meta: dict = field(default_factory=dict)
+
+
+def corner(name):
+    """A characterisation corner of the values table: process, voltage_v, temperature_c."""
+    corners = values()["corners"]
+    if name not in corners:
+        raise KeyError(f"no corner {name!r} in the values table (corners: {', '.join(corners)})")
+    return dict(corners[name], name=name)
+
+
+def model_lines(corner_name):
+    """Model library and temperature lines of a deck; the kit path stays an environment
+    reference that ngspice expands, never written out."""
+    if not os.environ.get("PDK_ROOT"):
+        raise NgspiceError("PDK_ROOT is not set: the kit's models cannot be loaded")
+    c = corner(corner_name)
+    return [f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {c['process']}",
+            f".temp {c['temperature_c']}"]
+
+
+def ngspice_exe():
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise NgspiceError("ngspice not found on PATH")
+    return exe
+
+
+def parse_output(text, expected):
+    """Values of the RES lines; raises unless every expected name is found with a number,
+    the bench reached its end, and no error line was printed."""
+    bad = [ln for ln in text.splitlines() if _BAD.match(ln)]
+    vals, unparsed = {}, []
+    for ln in text.splitlines():
+        m = _RES.match(ln.strip())
+        if not m:
+            continue
+        try:
+            vals[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            unparsed.append(m.group(1))
+    missing = [n for n in list(expected) + ["done"] if n.lower() not in vals]
+    if bad or missing or unparsed:
+        msg = []
+        if missing:
+            msg.append(f"missing measurements: {', '.join(missing[:10])}"
+                       + (f" (+{len(missing) - 10})" if len(missing) > 10 else ""))
+        if unparsed:
+            msg.append(f"unparsed values: {', '.join(unparsed[:10])}")
+        if bad:
+            msg.append("error lines: " + " | ".join(b.strip() for b in bad[:5]))
+        raise NgspiceError("; ".join(msg))
+    return {n.lower(): vals[n.lower()] for n in expected}
+
+
+def run(job, folder):
+    """Run one bench in its own folder; returns {name: value}."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "bench.sp").write_text(job.deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run([ngspice_exe(), "-b", "bench.sp"], cwd=folder, env=env,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "ngspice.out").write_text(p.stdout)
+    if p.returncode != 0:
+        raise NgspiceError(f"{job.name}: ngspice exit code {p.returncode} (see {folder}/ngspice.out)")
+    try:
+        return parse_output(p.stdout, job.expected)
+    except NgspiceError as e:
+        raise NgspiceError(f"{job.name}: {e} (see {folder}/ngspice.out)") from None
+
+
+def run_pool(jobs, workers, workdir):
+    """Run jobs on `workers` ngspice processes at once, each in workdir/<job name>.
+    Returns {job name: values}; raises on the first failed job after all have ended."""
+    if workers < 1:
+        raise ValueError("workers must be at least 1")
+    names = [j.name for j in jobs]
+    if len(set(names)) != len(names):
+        raise ValueError("job names must be unique: each names its run folder")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    results, errors, lock = {}, [], threading.Lock()
+
+    def one(job):
+        try:
+            r = run(job, workdir / job.name)
+            with lock:
+                results[job.name] = r
+        except Exception as e:  # collected: every job's failure is reported
+            with lock:
+                errors.append(f"{type(e).__name__}: {e}")
+
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        list(ex.map(one, jobs))
+    if errors:
+        raise NgspiceError(f"{len(errors)} of {len(jobs)} ngspice runs failed: " + " || ".join(errors))
+    return results
+
+
+def subckt_ports(netlist_path, name):
+    """Port list of `.subckt name` in a SPICE netlist (continuation lines joined)."""
+    text = Path(netlist_path).read_text()
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return [t for t in tok[2:] if "=" not in t]
+    raise NgspiceError(f"no .subckt {name} in {netlist_path}")
+
+
+def check_ports(netlist_path, name, pins):
+    ports = subckt_ports(netlist_path, name)
+    if [p.upper() for p in ports] != [p.upper() for p in pins]:
+        raise NgspiceError(f"{netlist_path}: .subckt {name} ports {' '.join(ports)} differ from "
+                           f"the declared pin order {' '.join(pins)}")
