@@ -53,12 +53,14 @@ def between_taps(name, cells):
 
 def abutment_rows(cells):
     """Every ordered pair of cells side by side (each beside itself and every other),
-    with a tap cell every few cells, in a row and in a second row flipped about x."""
+    with a tap cell after each pair, in a row and in a second row flipped about x; the
+    rows start and end with the first logic cell, as a placed row may."""
     names = list(cells)
-    seq = [TAP]
+    seq = []
     for a in names:
         for b in names:
             seq += [a, b, TAP]
+    seq = seq[:-1]  # the row ends with a logic cell (and row two, reversed, starts with one)
     top = gdstk.Cell("abutment_array")
     h = template()["frame"]["height"] * template()["dbu_nm"] * 1e-3
     _row(top, seq, cells, y=0.0)

@@ -1,10 +1,20 @@
-"""Build the library: every cell from source, then every view (specification 4.2)."""
+"""Build the library: every cell from source, then every view (specification 4.2).
 
+Everything goes under build/: the cells' GDS, the DRC contexts, and the regenerated views
+in build/library/ (LEF, Liberty per corner, Verilog). The committed views in library/ are
+rewritten only on request (`uvkeep build --commit-views`), so that the consistency checks
+compare the committed files with freshly regenerated ones, never a file with itself.
+"""
+
+import shutil
+import time
 from pathlib import Path
 
 from uvkeep.cells import CELLS, cell
-from uvkeep.template import build_dir
+from uvkeep.template import BUILD_DIR, LIBRARY_DIR, build_dir, values
 from uvkeep.views import gds
+
+VIEWS = ("lef", "lib", "verilog")
 
 
 def cell_gds_cell(name):
@@ -24,7 +34,49 @@ def write_all_gds(outdir=None):
     return paths
 
 
-def build_library(cells=None, jobs=2):
-    paths = write_all_gds()
-    print("GDS:", ", ".join(str(p) for p in paths.values()))
-    return paths
+def phase1_corners():
+    return [c for c, v in values()["corners"].items() if v["phase"] == 1]
+
+
+def regenerated_views_dir():
+    return BUILD_DIR / "library"
+
+
+def build_library(cells=None, jobs=2, commit_views=False):
+    """Build every cell and view; returns {stage: seconds}."""
+    from uvkeep import arrays
+    from uvkeep.views import lef, liberty, verilog
+    if cells and set(cells) != set(CELLS):
+        raise ValueError("the library is built whole: every view holds every cell")
+    times = {}
+    out = regenerated_views_dir()
+
+    def stage(name, fn):
+        t0 = time.monotonic()
+        r = fn()
+        times[name] = time.monotonic() - t0
+        print(f"build: {name}: {times[name]:.1f} s", flush=True)
+        return r
+
+    stage("gds", lambda: write_all_gds(build_dir("gds")))
+    stage("drc contexts", lambda: arrays.write_contexts(build_dir("ctx")))
+    stage("lef", lambda: (lef.write_tech(out / "lef" / "uvkeep_tech.lef"),
+                          lef.write(list(CELLS), out / "lef" / "uvkeep.lef")))
+    libs = {}
+    for corner in phase1_corners():
+        def char(corner=corner):
+            lib, _ = liberty.reference(corner, jobs=jobs)
+            dest = out / "lib" / lib.name
+            dest.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(lib, dest)
+            return dest
+        libs[corner] = stage(f"characterisation {corner}", char)
+    typical = phase1_corners()[0]
+    stage("verilog", lambda: verilog.write(libs[typical], out / "verilog" / "uvkeep.v"))
+    if commit_views:
+        for v in VIEWS:
+            for f in sorted((out / v).iterdir()):
+                (LIBRARY_DIR / v).mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(f, LIBRARY_DIR / v / f.name)
+        print(f"build: committed views rewritten in {LIBRARY_DIR}")
+    return times

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import yaml
 
+_LOADER = getattr(yaml, "CSafeLoader", yaml.SafeLoader)   # libyaml when present: faster
 MANIFEST = Path(__file__).resolve().parent / "unmet.yaml"
 
 PHASES = {
@@ -92,7 +93,7 @@ def load(path=None):
     except OSError as e:
         raise ManifestError(f"cannot read the unmet manifest {path}: {e}") from e
     try:
-        data = yaml.safe_load(text)
+        data = yaml.load(text, Loader=_LOADER)
     except yaml.YAMLError as e:
         raise ManifestError(f"the unmet manifest {path} is not valid YAML: {e}") from e
     if not isinstance(data, dict):
@@ -129,7 +130,8 @@ def misses(path=None):
 def count_line(rs):
     unmet = [r for r in rs if not r.miss]
     parts = [f"{sum(r.phase == p for r in unmet)} {title.split(' (')[0]}" for p, title in PHASES.items()]
-    return (f"{len(rs)} unmet rows: " + ", ".join(parts)
+    noun = "row" if len(rs) == 1 else "rows"
+    return (f"{len(rs)} unmet {noun}: " + ", ".join(parts)
             + f", {sum(r.miss for r in rs)} misses (uvkeep library specification, section 7.1)")
 
 

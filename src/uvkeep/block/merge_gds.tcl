@@ -1,7 +1,7 @@
 # Merge the routed DEF with the cells' GDS in Magic (uvkeep library specification, 4.6).
 # Run as `magic -dnull -noconsole -rcfile <kit magicrc> merge_gds.tcl` in the run folder;
 # inputs from the environment (set by uvkeep.block.flow):
-#   UVK_TECH_LEF  the kit's technology LEF (its vias)    UVK_CELL_GDS  the cells' GDS
+#   UVK_TECH_LEF  the kit's technology LEF (its vias)    UVK_CELL_GDS  the cells' GDS files
 #   UVK_DEF       the routed DEF                         UVK_TOP       the block's name
 #   UVK_OUT_GDS   the merged GDS written here
 # The cells are read read-only so that their GDS is written back unchanged.
@@ -20,7 +20,7 @@ if {[catch {
   lef read [need UVK_TECH_LEF]
   gds readonly true
   gds rescale false
-  gds read [need UVK_CELL_GDS]
+  foreach f [need UVK_CELL_GDS] { gds read $f }
   def read [need UVK_DEF]
   load [need UVK_TOP]
   select top cell

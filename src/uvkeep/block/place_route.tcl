@@ -6,7 +6,7 @@
 #   UVK_SITE, UVK_TAP, UVK_FILL                site and row-cell names
 #   UVK_RAIL_WIDTH  followpins width (um), the cells' rail width
 #   UVK_TRACK_PITCH li1/met1 y pitch (um)      UVK_TAP_DIST tap column distance (um)
-#   UVK_RC_RULES  "corner=rules-file ..." OpenRCX rule sets, one SPEF each
+#   UVK_PIN_PITCH_X, UVK_PIN_OFFSET_X  the template's li1 pin grid in x (um)
 # Each stage prints "UVK_STAGE <name> <seconds>" for the flow's timing table.
 
 proc env_or_die {name} {
@@ -34,10 +34,14 @@ link_design [env_or_die UVK_TOP]
 stage read
 
 # Floorplan: rows of the project's own site, alternately flipped about x.
-initialize_floorplan -utilization 35 -aspect_ratio 1.0 -core_space 4.0 \
+# Core margins on the site grid: one row height below and above, nine sites each side.
+initialize_floorplan -utilization 35 -aspect_ratio 1.0 -core_space {4.08 4.08 4.14 4.14} \
   -site [env_or_die UVK_SITE]
+# li1 and met1: the template's pin grid and 12 tracks per row; met1 x and met2 to met5 as
+# the kit's routing pitches.
 set pitch [env_or_die UVK_TRACK_PITCH]
-make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset [expr {$pitch / 2}] -y_pitch $pitch
+make_tracks li1  -x_offset [env_or_die UVK_PIN_OFFSET_X] -x_pitch [env_or_die UVK_PIN_PITCH_X] \
+  -y_offset [expr {$pitch / 2}] -y_pitch $pitch
 make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset [expr {$pitch / 2}] -y_pitch $pitch
 make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
 make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
@@ -66,7 +70,20 @@ stage pdn
 place_pins -hor_layers met3 -ver_layers met2
 stage pins
 
-global_placement -density 0.6 -skip_initial_place
+# Target density: 0.6, or more where the cells need it (small blocks, where the taps take
+# a large share of the rows): 0.1 above the movable cells' share of the free area.
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set free [expr {double([$core dx]) * [$core dy]}]
+set movable 0.0
+foreach inst [$block getInsts] {
+  set m [$inst getMaster]
+  set a [expr {double([$m getWidth]) * [$m getHeight]}]
+  if {[$inst isFixed]} { set free [expr {$free - $a}] } else { set movable [expr {$movable + $a}] }
+}
+set density [expr {min(1.0, max(0.6, $movable / $free + 0.1))}]
+puts [format "UVK_DENSITY %.3f" $density]
+global_placement -density $density -skip_initial_place
 stage global_placement
 detailed_placement
 check_placement -verbose
@@ -86,13 +103,4 @@ write_verilog -include_pwr_gnd block_pg.v
 write_verilog -remove_cells [list [env_or_die UVK_TAP] [env_or_die UVK_FILL]] block.v
 stage write
 
-# Parasitics, one SPEF per RC corner.
-foreach pair [env_or_die UVK_RC_RULES] {
-  lassign [split $pair =] rc rules
-  define_process_corner -ext_model_index 0 $rc
-  extract_parasitics -ext_model_file $rules
-  write_spef block_$rc.spef
-  puts "UVK_SPEF $rc $rules"
-}
-stage extract
 puts "UVK_DONE"

@@ -17,11 +17,6 @@ def generate():
     dsn, tlib, glib = new_design(NAME, 1, implant_cut=cut)
     for kind in ("ptap", "ntap"):
         dsn.place(inst=tlib[kind].generate(name=kind.upper()), grid=glib["placement"], mn=[0, 0])
-    # The n-tap sits closer to the cell edges than the nwell enclosure, so the tap cell's
-    # nwell reaches past its edges; rows start and end with a tap cell (endcap).
-    side = R["nwell_ntap_enclosure"] - F["diff_edge_margin"]
-    nw = dsn.elements["frame"].native_elements["nwell"]
-    nw.xy = [[-side, nw.xy[0][1]], [tech.SITE + side, nw.xy[1][1]]]
     for net in ("VPWR", "VGND"):
         s = dsn.elements["frame"].pins[net]
         dsn.append(lphy.Pin(xy=s.xy, layer=s.layer, netname=net, name=net))

@@ -29,8 +29,9 @@ from uvkeep.char import ngspice
 from uvkeep.template import values
 
 T_DELAY_NS = 0.1           # input edge starts here
-SETTLE_NS = 1.0            # settling time after the input ramp ends, plus per-load term
-SETTLE_NS_PER_PF = 60.0
+SETTLE_NS = 1.0            # settling time after the input ramp ends, plus a load term
+SETTLE_NS_PER_PF_X1 = 120.0   # per pF of load per unit of drive
+END_MARGIN_NS = 0.01       # windows end this far before the last time point
 FINAL_TOL = 0.002          # output must end within this fraction of VDD of its rail
 
 
@@ -140,9 +141,9 @@ def _header(c, corner_name, netlist, title):
 
 def _window(tin_ns, load_pf, drive):
     ramp = tin_ns / 0.6
-    tstop = T_DELAY_NS + ramp + SETTLE_NS + SETTLE_NS_PER_PF * load_pf / max(drive, 1) * 2
+    tstop = T_DELAY_NS + ramp + SETTLE_NS + SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
     step = min(1e-3, ramp / 20)
-    return ramp, tstop, step
+    return round(ramp, 6), round(tstop, 3), round(step, 6)
 
 
 def arc_deck(c, arc, edge, corner_name, netlist):
@@ -169,19 +170,20 @@ def arc_deck(c, arc, edge, corner_name, netlist):
     for i, j, tin, load in grid + [("n", "", nom[0], nom[1])]:
         k = f"{i}{j}"
         ramp, tstop, step = _window(tin, load, c.drive)
+        tend = round(tstop - END_MARGIN_NS, 6)
         ctl += ["destroy all",
                 f"alterparam tin={tin}n", f"alterparam cl={load}p", "reset",
-                f"tran {step * 1e-9:.4g} {tstop * 1e-9:.6g} 0 {step * 1e-9:.4g}",
+                f"tran {step}n {tstop}n 0 {step}n",
                 f"meas tran d{k} trig v({a}) val={vdd / 2} {edge}=1 targ v({y}) val={vdd / 2} {out_edge}=1",
                 f"meas tran s{k} trig v({y}) val={tr_from} {out_edge}=1 targ v({y}) val={tr_to} {out_edge}=1",
-                f"meas tran q{k} integ i(vpwr) from={T_DELAY_NS}n to={tstop}n",
-                f"meas tran l{k} find i(vpwr) at={tstop}n",
-                f"meas tran y{k} find v({y}) at={tstop}n",
-                f"meas tran c{k} integ i(vin) from={T_DELAY_NS}n to={T_DELAY_NS + ramp}n"]
+                f"meas tran q{k} integ i(vpwr) from={T_DELAY_NS}n to={tend}n",
+                f"meas tran l{k} find i(vpwr) at={tend}n",
+                f"meas tran y{k} find v({y}) at={tend}n",
+                f"meas tran c{k} integ i(vin) from={T_DELAY_NS}n to={round(T_DELAY_NS + ramp, 6)}n"]
         names = [f"{m}{k}" for m in "dsqlyc"]
         ctl += [f'echo "RES {n} $&{n}"' for n in names]
         expected += names
-        points.append((i, j, tin, load, tstop))
+        points.append((i, j, tin, load, tend))
     ctl += ['echo "RES done 1"', ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", expected, points, out_edge
 
@@ -253,18 +255,18 @@ def _assemble(req, jobs, results):
         arc, out_edge = m["arc"], m["out_edge"]
         rail = vdd if out_edge == "rise" else 0.0
         tab = {"delay": {}, "transition": {}, "energy": {}}
-        for i, j, tin, load, tstop in m["points"]:
+        for i, j, tin, load, tend in m["points"]:
             k = f"{i}{j}"
             if abs(r[f"y{k}"] - rail) > FINAL_TOL * vdd:
                 raise ngspice.NgspiceError(
                     f"{job.name}: point {k}: output {r[f'y{k}']:.4g} V has not settled to {rail} V "
-                    f"by {tstop:.3g} ns")
+                    f"by {tend:.3g} ns")
             if i == "n":
                 pin = data["pins"][arc.related_pin]
                 pin[f"{m['edge']}_capacitance"] = abs(r[f"c{k}"]) / vdd * 1e12
                 continue
             e_supply = -vdd * r[f"q{k}"]
-            e_leak = -vdd * r[f"l{k}"] * (tstop - T_DELAY_NS) * 1e-9
+            e_leak = -vdd * r[f"l{k}"] * (tend - T_DELAY_NS) * 1e-9
             e_int = e_supply - e_leak - 0.5 * load * 1e-12 * vdd ** 2
             tab["delay"][(i, j)] = r[f"d{k}"] * 1e9
             tab["transition"][(i, j)] = r[f"s{k}"] * 1e9

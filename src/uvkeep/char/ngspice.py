@@ -148,7 +148,7 @@ def subckt_ports(netlist_path, name):
             lines.append(ln)
     for ln in lines:
         tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
             return [t for t in tok[2:] if "=" not in t]
     raise NgspiceError(f"no .subckt {name} in {netlist_path}")
 

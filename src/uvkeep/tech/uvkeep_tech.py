@@ -263,7 +263,11 @@ def _frame_elements(p):
         for k in range(p["sites"]):
             cx = F["pins"]["offset_x"] + k * F["pins"]["pitch_x"]
             el[f"mcon_{net}_{k}"] = _rect("mcon", cx - mc / 2, y - mc / 2, cx + mc / 2, y + mc / 2)
-    el["nwell"] = _rect("nwell", 0, F["nwell_bottom"], width, HEIGHT + F["nwell_overhang"])
+    # The nwell reaches past both cell edges by what the pdiff (and n-tap) enclosure needs
+    # beyond the diffusion's edge margin, so a cell at a row end still encloses its pdiff.
+    side = R["nwell_pdiff_enclosure"] - F["diff_edge_margin"]
+    el["nwell"] = _rect("nwell", -side, F["nwell_bottom"], width + side,
+                        HEIGHT + F["nwell_overhang"])
     # Well labels: the nwell is VPWR and the substrate VGND, tied by the tap cells of a
     # row; the labels name those nets when a cell is extracted alone.
     cx = width / 2

@@ -68,6 +68,13 @@ def rectangles(poly):
     pts = _points(poly)
     n = len(pts)
     edges = [(pts[i], pts[(i + 1) % n]) for i in range(n)]
+    slanted = {}
+    for a, b in edges:        # a slanted edge may only be a keyhole cut, drawn both ways
+        if a[0] != b[0] and a[1] != b[1]:
+            k = (min(a, b), max(a, b))
+            slanted[k] = slanted.get(k, 0) + (1 if a < b else -1)
+    if any(slanted.values()):
+        raise ValueError(f"polygon {pts} is not rectilinear")
     ys = sorted({p[1] for p in pts})
     slabs = []
     for y0, y1 in zip(ys, ys[1:]):

@@ -1,0 +1,204 @@
+"""LVS: Magic extraction (mode lvs) against the CDL written as source, with netgen and the
+kit's set-up file (its W and L tolerance is 1%, compared after parallel fingers merge).
+
+netgen always exits 0, so the verdict is read from its report and JSON: the last
+"Final result:" line says the circuits match uniquely, no "Property errors were found."
+line, and the JSON's last element has no bad nets, bad elements, property entries or
+unmatched pins. Two checks netgen cannot make are part of the gate:
+- netgen matches top-level pins by name, so the schematic's .subckt port order is compared
+  with the declared pin order (benches and the Verilog bind by order);
+- Magic joins labels of the same name, so a pin labelled on two pieces that do not touch
+  would still match: every label name must sit on one extracted node.
+"""
+
+import json
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from uvkeep.signoff import CannotRun, run_dir, run_tool
+from uvkeep.signoff.extract import check_port_order, declared_pins, extract
+from uvkeep.template import pdk_dir
+
+TIMEOUT_S = 600        # fixed and generous: a cell takes well under a second
+MATCH = "Final result: Circuits match uniquely."
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    details: list = field(default_factory=list)   # every reason the gate fails; empty = pass
+    run_dir: Path | None = None
+    note: str = ""                                # how the verdict was reached, when not by netgen
+    well_ties: list = field(default_factory=list)  # supply labels joined to their well by name
+
+    @property
+    def ok(self):
+        return not self.details
+
+    def summary(self):
+        head = f"LVS {self.cell}: {'PASS' if self.ok else 'FAIL'}"
+        if self.run_dir:
+            head += f" (run folder {self.run_dir})"
+        lines = [head] + ([f"  note: {self.note}"] if self.note else [])
+        lines += [f"  well tie by label (made by the tap cells in a row): {w}"
+                  for w in self.well_ties]
+        return "\n".join(lines + [f"  {d}" for d in self.details])
+
+
+def netgen_verdict(report, json_text):
+    """Reasons netgen's report text and JSON text do not show a unique match (empty list:
+    they do). None for either input means the file is missing."""
+    bad = []
+    if report is None:
+        bad.append("netgen report missing")
+    else:
+        finals = [l.strip() for l in report.splitlines() if l.startswith("Final result:")]
+        if not finals:
+            bad.append("netgen report has no 'Final result:' line")
+        elif finals[-1] != MATCH:
+            bad.append(f"netgen: {finals[-1]}")
+        if any(l.strip() == "Property errors were found." for l in report.splitlines()):
+            bad.append("netgen: Property errors were found.")
+    if json_text is None:
+        bad.append("netgen JSON missing")
+        return bad
+    try:
+        data = json.loads(json_text)
+        last = data[-1]
+        keys = ("badnets", "badelements", "pins")
+        missing = [k for k in keys if k not in last]
+        if missing:
+            raise ValueError(f"last element has no {', '.join(missing)}")
+        pins = last["pins"]
+        if len(pins) != 2 or not all(isinstance(p, list) for p in pins):
+            raise ValueError("pins is not two lists")
+    except (ValueError, IndexError, KeyError, TypeError) as e:
+        bad.append(f"netgen JSON unreadable: {e}")
+        return bad
+    if last["badnets"]:
+        bad.append(f"netgen JSON: {len(last['badnets'])} bad net group(s)")
+    if last["badelements"]:
+        bad.append(f"netgen JSON: {len(last['badelements'])} bad element group(s)")
+    if last.get("properties"):
+        props = "; ".join(json.dumps(p) for p in last["properties"][:3])
+        bad.append(f"netgen JSON: property errors: {props}")
+    unmatched = [p for side in pins for p in side if str(p).startswith("(")]
+    if len(pins[0]) != len(pins[1]) or unmatched:
+        bad.append(f"netgen JSON: unmatched pins: layout {pins[0]} schematic {pins[1]}")
+    return bad
+
+
+_NODE = re.compile(r'^(?:node|substrate) "([^"]+)" \S+ \S+ \S+ \S+ (\S+)')
+
+
+def split_labels(ext_text):
+    """{label name: [Magic layer of each node]} for names that Magic's .ext gives to more
+    than one node (the substrate node included): labels of one name on shapes that do not
+    connect (Magic would join them by name). The substrate's layer is "space" when no
+    shape of the cell reaches it."""
+    nodes = {}
+    for line in ext_text.splitlines():
+        m = _NODE.match(line)
+        if m:
+            nodes.setdefault(m.group(1), []).append(m.group(2))
+    return {n: types for n, types in sorted(nodes.items()) if len(types) > 1}
+
+
+# The well labels of a logic cell: its nwell is VPWR and its substrate VGND, tied by the
+# tap cells of a row, not inside the cell. Magic joins them to the rail by name when the
+# cell is extracted alone; that tie is proven in context by Magic's nwell.4 and latch-up
+# rules (each cell between tap cells, the abutment array) and by the block's LVS.
+# Magic names the substrate node's layer "pw", or "space" when no shape reaches it.
+WELL_TIES = {"VPWR": ("nw",), "VGND": ("pw", "space")}
+
+
+def well_tie(name, types):
+    """True when a split label is exactly a supply rail (met1) plus its own well."""
+    if name not in WELL_TIES or len(types) != 2 or "m1" not in types:
+        return False
+    return [t for t in types if t != "m1"][0] in WELL_TIES[name]
+
+
+def subckt_elements(text, name):
+    """Element lines (devices and instances) of subcircuit `name`; None when it has no
+    .subckt line or no .ends."""
+    body, inside = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith(("*", "+")):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == name.lower()
+        elif key == ".ends" and inside:
+            return body
+        elif inside and not key.startswith("."):
+            body.append(line)
+    return None
+
+
+def setup_file():
+    f = pdk_dir() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    if not f.is_file():
+        raise CannotRun(f"netgen set-up {f} not found")
+    return f
+
+
+def run(gds: Path, schematic: Path, cell: str, pin_order=None, workdir=None) -> LvsResult:
+    d = run_dir("lvs", cell, workdir)
+    res = LvsResult(cell, run_dir=d)
+    pins = list(pin_order or declared_pins(cell))
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        res.details.append(f"schematic {schematic} not found")
+        return res
+    # netgen does not read the .cdl extension as SPICE.
+    ref = d / f"{cell}.ref.spice"
+    shutil.copyfile(schematic, ref)
+    res.details += [f"schematic: {r}" for r in check_port_order(ref.read_text(), cell, pins)]
+
+    try:
+        layout = extract(gds, cell, d, "lvs", pins=pins)
+    except CannotRun as e:
+        res.details.append(f"extraction: {e}")
+        return res
+    ext = layout.parent / f"{cell}.ext"
+    if not ext.is_file():
+        res.details.append(f"extraction wrote no {ext.name}")
+        return res
+    for name, types in split_labels(ext.read_text()).items():
+        if well_tie(name, types):
+            res.well_ties.append(f"{name}: {', '.join(types)}")
+            continue
+        res.details.append(f"labels {name!r} sit on {len(types)} shapes that do not connect "
+                           f"(Magic layers {', '.join(types)}); Magic joins them by name")
+
+    # netgen compares no cell without devices ("has no elements ... Not checked"). For
+    # such a cell (tap, fill) the gate rests on the extraction: ports equal to the
+    # declared pins (a short between rails merges them), no split label, and no device.
+    ref_elements = subckt_elements(ref.read_text(), cell)
+    if ref_elements is None:
+        res.details.append(f"schematic has no complete .subckt {cell}")
+        return res
+    if not ref_elements:
+        found = subckt_elements(layout.read_text(), cell)
+        if found is None:
+            res.details.append(f"extracted netlist has no complete .subckt {cell}")
+        elif found:
+            res.details.append(f"schematic has no device, layout has {len(found)}: {found[0]}")
+        res.note = "no device in the schematic: netgen compares no empty cell; checked the " \
+                   "extracted ports, labels and that no device was extracted"
+        return res
+
+    try:
+        run_tool(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{ref} {cell}",
+                  str(setup_file()), "comp.out", "-json"], d, "netgen.log", TIMEOUT_S)
+    except CannotRun as e:
+        res.details.append(str(e))
+        return res
+    report, js = d / "comp.out", d / "comp.json"
+    res.details += netgen_verdict(report.read_text() if report.is_file() else None,
+                                  js.read_text() if js.is_file() else None)
+    return res

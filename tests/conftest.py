@@ -1,0 +1,92 @@
+"""Shared pieces of uvkeep's tests: the built library, and copies of the tree with a fault
+patch applied (a planted bug lives in a patch applied to a copy, never in the product)."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from uvkeep.template import BUILD_DIR, LIBRARY_DIR, REPO_DIR, spec_dir
+
+FAULTS = REPO_DIR / "tests" / "cases" / "faults"
+
+
+def built(*parts):
+    """A file of the built library (`make library`); a missing one fails the test."""
+    p = BUILD_DIR.joinpath(*parts)
+    assert p.exists(), f"{p} is missing: run `make library` first"
+    return p
+
+
+def committed(*parts):
+    p = LIBRARY_DIR.joinpath(*parts)
+    assert p.exists(), f"{p} is missing from the committed library"
+    return p
+
+
+def patched_tree(dest, patch_name):
+    """Copy src/ and library/ into dest and apply tests/cases/faults/<patch_name>.patch.
+    A patch that does not apply cleanly fails the test."""
+    dest = Path(dest)
+    for d in ("src", "library"):
+        shutil.copytree(REPO_DIR / d, dest / d,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    patch = FAULTS / f"{patch_name}.patch"
+    assert patch.exists(), f"fault patch {patch} is missing"
+    r = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                       cwd=dest, capture_output=True, text=True)
+    assert r.returncode == 0, f"{patch_name}.patch did not apply:\n{r.stdout}{r.stderr}"
+    return dest
+
+
+def run_python(tree, code, timeout=900):
+    """Run Python code against the uvkeep package of a (patched) tree."""
+    env = dict(os.environ, PYTHONPATH=str(Path(tree) / "src"), UVKEEP_SPEC_DIR=str(spec_dir()))
+    r = subprocess.run([sys.executable, "-c", code], cwd=tree, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    return r
+
+
+def run_cli(args, tree=None, timeout=1800):
+    """Run the uvkeep command line (of a patched tree, if given); returns the process."""
+    env = dict(os.environ, UVKEEP_SPEC_DIR=str(spec_dir()))
+    if tree is not None:
+        env["PYTHONPATH"] = str(Path(tree) / "src")
+    return subprocess.run([sys.executable, "-m", "uvkeep.cli", *map(str, args)],
+                          cwd=tree or REPO_DIR, env=env, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+@pytest.fixture
+def tmp_tree(tmp_path):
+    return tmp_path
+
+
+# A test case that fails stays in as a listed miss (specification 7.2): a failing case
+# whose id is in the `misses` group of the list of unmet figures is reported as a miss and
+# does not fail CI; a listed case that passes fails, so that the list is kept true.
+
+def _listed_misses():
+    from uvkeep import unmet
+    return {m.test: m for m in unmet.misses()}
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.when != "call":
+        return
+    miss = _listed_misses().get(item.nodeid)
+    if miss is None:
+        return
+    if rep.failed:
+        rep.outcome = "skipped"
+        rep.wasxfail = f"listed miss {miss.id}: {miss.reason}"
+    else:
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} passes but is listed as miss {miss.id}: "
+                        "remove it from the list of unmet figures")

@@ -1,0 +1,295 @@
+"""The demonstration block (uvkeep library specification, sections 4.6 and 6): a chain of
+INV_2 stages routed by OpenROAD with no detailed-route violation, its merged GDS clean in
+both DRC decks and matching its routed netlist in LVS, and OpenSTA meeting timing at both
+phase-1 corners. Fault cases: a removed or garbled input fails the flow; one corner failing
+while the other passes fails the verdict, each way round and for each term."""
+
+import re
+import shutil
+
+import pytest
+
+from conftest import patched_tree, run_python
+from uvkeep.block import flow
+from uvkeep.views import lef
+
+STAGES = 16
+
+
+@pytest.fixture(scope="module")
+def block():
+    return flow.run_once(STAGES)
+
+
+# ----------------------------------------------------------------------------- the block
+
+def test_block_routes_without_violations(block):
+    assert block.route_drc == 0, block.summary()
+    log = (block.run_dir / "openroad.log").read_text()
+    assert re.search(r"^UVK_ROUTE_DRC 0$", log, re.M)
+
+
+def test_block_drc_magic(block):
+    r = block.drc.get("magic")
+    assert r is not None and r.ok and r.count == 0, block.summary()
+
+
+def test_block_drc_klayout(block):
+    r = block.drc.get("klayout")
+    assert r is not None and r.ok and r.count == 0, block.summary()
+
+
+def test_block_lvs(block):
+    assert block.lvs is not None and block.lvs.ok, block.summary()
+
+
+def test_block_lvs_reference_holds_every_instance(block):
+    """The reference is the routed netlist: the chain, the taps and the fillers."""
+    ref = (block.run_dir / "block_ref.spice").read_text()
+    inst = re.findall(r"^X\S* .* (\S+)$", ref.split(f".SUBCKT {block.top}")[1], re.M)
+    assert inst.count("INV_2") == STAGES
+    assert inst.count("TAP_1") >= 1 and inst.count("FILL_1") >= 1
+
+
+@pytest.mark.parametrize("corner", [p["corner"] for p in flow.corner_plan()])
+def test_block_sta_meets(block, corner):
+    c = {c.corner: c for c in block.sta}.get(corner)
+    assert c is not None, block.summary()
+    assert c.ok, c.line() + "\n" + "\n".join(c.verdict_problems())
+    assert c.setup >= 0 and c.hold >= 0 and c.unconstrained == 0 and c.violators == 0
+
+
+def test_block_passes(block):
+    assert block.ok, block.summary()
+
+
+def test_stage_wall_times_reported(block):
+    names = [n for n, _ in block.times]
+    for want in ("openroad detailed_route", "openroad total", "merge gds (magic)", "drc magic",
+                 "drc klayout", "lvs", *[f"sta {p['corner']}" for p in flow.corner_plan()]):
+        assert want in names, names
+    assert all(s >= 0 for _, s in block.times)
+    assert "wall time per stage" in block.summary()
+
+
+# ----------------------------------------------------------------------------- bad inputs
+
+def _lef_without(tmp_path, macro):
+    t = lef.CELL_LEF.read_text()
+    p = tmp_path / "cells.lef"
+    p.write_text(re.sub(rf"^MACRO {macro}\n.*?^END {macro}\n", "", t, flags=re.M | re.S))
+    return p
+
+
+def test_lef_missing_the_cell_fails(tmp_path):
+    r = flow.run(STAGES, workdir=tmp_path / "run", cell_lef=_lef_without(tmp_path, "INV_2"))
+    assert not r.ok
+    assert any(p.startswith("openroad") for p in r.verdict_problems()), r.summary()
+    assert r.lvs is None and not r.drc        # nothing signed off on a failed route
+
+
+def test_lef_missing_the_tap_cell_fails(tmp_path):
+    r = flow.run(STAGES, workdir=tmp_path / "run", cell_lef=_lef_without(tmp_path, "TAP_1"))
+    assert not r.ok and any(p.startswith("openroad") for p in r.verdict_problems()), r.summary()
+
+
+def test_garbled_lef_fails(tmp_path):
+    p = tmp_path / "cells.lef"
+    t = lef.CELL_LEF.read_text()
+    p.write_text(t[: len(t) // 3])
+    r = flow.run(STAGES, workdir=tmp_path / "run", cell_lef=p)
+    assert not r.ok and any(p.startswith("openroad") for p in r.verdict_problems()), r.summary()
+
+
+def test_removed_site_lef_fails(tmp_path):
+    r = flow.run(STAGES, workdir=tmp_path / "run", site_lef=tmp_path / "absent.lef")
+    assert not r.ok and any(p.startswith("openroad") for p in r.verdict_problems()), r.summary()
+
+
+def test_missing_liberty_fails(block, tmp_path):
+    p = dict(flow.corner_plan()[0], lib=tmp_path / "absent.lib")
+    c = flow.run_sta(block.run_dir, p, block.top, block.run_dir / "block.sdc", log_dir=tmp_path)
+    assert not c.ok and any("Liberty" in x for x in c.verdict_problems())
+
+
+def test_garbled_liberty_fails(block, tmp_path):
+    p0 = flow.corner_plan()[0]
+    bad = tmp_path / p0["lib"].name
+    t = p0["lib"].read_text()
+    bad.write_text(t[: len(t) // 2])
+    c = flow.run_sta(block.run_dir, dict(p0, lib=bad), block.top, block.run_dir / "block.sdc",
+                     log_dir=tmp_path)
+    assert not c.ok, c.line()
+
+
+def test_missing_spef_fails(block, tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(block.run_dir, run, ignore=shutil.ignore_patterns("lvs", "drc_*", "cells"))
+    p0 = flow.corner_plan()[0]
+    (run / f"block_{p0['rc']}.spef").unlink()
+    c = flow.run_sta(run, p0, block.top, run / "block.sdc", log_dir=tmp_path)
+    assert not c.ok, c.line()
+
+
+# ----------------------------------------------------------------------------- STA verdict
+
+@pytest.fixture(scope="module")
+def tight_sdc(tmp_path_factory):
+    """The SDC that the patched copy of the SDC writer writes (tight clock period)."""
+    d = tmp_path_factory.mktemp("tight")
+    tree = patched_tree(d / "tree", "block_sdc_tight_clock")
+    out = d / "tight.sdc"
+    r = run_python(tree, f"from uvkeep.block import sdc; sdc.write({str(out)!r})")
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+@pytest.mark.parametrize("strict", [0, 1])
+def test_one_corner_failing_fails_the_verdict(block, tight_sdc, tmp_path, strict):
+    """Corner `strict` is timed with the tight SDC, the other with the block's SDC."""
+    plan = flow.corner_plan()
+    assert len(plan) == 2
+    results = []
+    for i, p in enumerate(plan):
+        sdc_path = tight_sdc if i == strict else block.run_dir / "block.sdc"
+        results.append(flow.run_sta(block.run_dir, p, block.top, sdc_path, log_dir=tmp_path))
+    assert not results[strict].ok and results[strict].setup < 0
+    assert results[1 - strict].ok, results[1 - strict].line()
+    ok, probs = flow.sta_verdict(results, plan)
+    assert not ok and all(x.startswith(plan[strict]["corner"]) for x in probs), probs
+
+
+def _corner(name, **kw):
+    c = flow.CornerSTA(name, "nom", setup=1.0, hold=0.5, unconstrained=0, violators=0)
+    for k, v in kw.items():
+        setattr(c, k, v)
+    return c
+
+
+PLAN = [{"corner": "tt_025C_1v80"}, {"corner": "ss_100C_1v60"}]
+
+
+def test_verdict_passes_when_every_corner_meets():
+    ok, probs = flow.sta_verdict([_corner("tt_025C_1v80"), _corner("ss_100C_1v60")], PLAN)
+    assert ok and probs == []
+
+
+@pytest.mark.parametrize("term", [
+    {"setup": -1e-4}, {"hold": -1e-4}, {"setup": None}, {"hold": None},
+    {"unconstrained": 1}, {"unconstrained": None}, {"violators": 1}, {"violators": None},
+    {"problems": ["{corner}: Error: something"]}])
+@pytest.mark.parametrize("bad", [0, 1])
+def test_verdict_one_corner_one_term(term, bad):
+    """One corner fails one term while the other passes: the verdict fails, each way round."""
+    def at(corner):
+        return {k: ([x.format(corner=corner) for x in v] if k == "problems" else v)
+                for k, v in term.items()}
+    cs = [_corner(p["corner"], **(at(p["corner"]) if i == bad else {}))
+          for i, p in enumerate(PLAN)]
+    ok, probs = flow.sta_verdict(cs, PLAN)
+    assert not ok and probs and all(x.startswith(PLAN[bad]["corner"]) for x in probs), probs
+
+
+def test_verdict_slack_at_zero_passes():
+    ok, _ = flow.sta_verdict([_corner("tt_025C_1v80", setup=0.0, hold=0.0),
+                              _corner("ss_100C_1v60")], PLAN)
+    assert ok
+
+
+def test_verdict_missing_corner_fails():
+    ok, probs = flow.sta_verdict([_corner("tt_025C_1v80")], PLAN)
+    assert not ok and probs == ["ss_100C_1v60: STA did not run"]
+    assert not flow.sta_verdict([], [])[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_slack_is_the_least(order):
+    a = _corner("tt_025C_1v80", setup=2.0, hold=0.7)
+    b = _corner("ss_100C_1v60", setup=0.3, hold=1.5)
+    cs = [a, b] if order == 0 else [b, a]
+    assert flow.worst_slack(cs) == 0.3
+    c = _corner("ss_100C_1v60", setup=3.0, hold=-0.2)
+    assert flow.worst_slack([a, c] if order == 0 else [c, a]) == -0.2
+
+
+def _log(**over):
+    parts = {
+        "corner": "UVK_CORNER tt_025C_1v80 rc=nom lib=/l/uvkeep__tt_025C_1v80.lib "
+                  "spef=/r/block_nom.spef sdc=/r/block.sdc",
+        "read": "UVK_READ", "setup": "UVK_WORST_SETUP 5.000000", "hold": "UVK_WORST_HOLD 4.000000",
+        "unc": "UVK_UNCONSTRAINED 0",
+        "cs": "UVK_CHECK_SETUP_BEGIN\nWarning: There are 2 unconstrained endpoints.\n  VGND\n  VPWR\n"
+              "UVK_CHECK_SETUP_END",
+        "viol": "UVK_VIOLATORS 0", "done": "UVK_DONE"}
+    parts.update(over)
+    return "\n".join(v for v in parts.values() if v is not None) + "\n"
+
+
+def test_sta_log_parse_good():
+    c = flow.parse_sta_log(_log(), "tt_025C_1v80", "nom", ["VPWR", "VGND"])
+    assert c.ok and c.setup == 5.0 and c.hold == 4.0, c.verdict_problems()
+
+
+@pytest.mark.parametrize("over", [
+    {"setup": "UVK_WORST_SETUP -0.000100"}, {"hold": "UVK_WORST_HOLD -0.000100"},
+    {"setup": "UVK_WORST_SETUP INF"}, {"setup": "UVK_WORST_SETUP x1"}, {"setup": None},
+    {"unc": "UVK_UNCONSTRAINED 1"}, {"viol": "UVK_VIOLATORS 2"}, {"done": None}, {"read": None},
+    {"cs": "UVK_CHECK_SETUP_BEGIN\nWarning: There are 3 unconstrained endpoints.\n  VGND\n"
+           "  VPWR\n  y\nUVK_CHECK_SETUP_END"},
+    {"cs": "UVK_CHECK_SETUP_BEGIN\nWarning: There is 1 combinational loop.\nUVK_CHECK_SETUP_END"},
+    {"read": "Warning: INV_2.lib line 12, unknown attribute\nUVK_READ"},
+    {"read": "Error: cannot read file x.lib.\nUVK_READ"},
+    {"corner": "UVK_CORNER tt_025C_1v80 rc=max lib=/l/x.lib spef=/r/block_max.spef sdc=/r/b.sdc"},
+    {"corner": None}])
+def test_sta_log_parse_faults(over):
+    c = flow.parse_sta_log(_log(**over), "tt_025C_1v80", "nom", ["VPWR", "VGND"])
+    assert not c.ok
+
+
+def test_block_verdict_terms(block):
+    """Each term of the block verdict on its own fails it."""
+    import copy
+    assert block.ok, block.summary()
+    failed = type("Failed", (), {"ok": False, "summary": lambda self: "FAIL"})()
+    for mutate in (lambda r: r.drc.__setitem__("magic", failed),
+                   lambda r: r.drc.__setitem__("klayout", failed),
+                   lambda r: setattr(r, "lvs", failed), lambda r: setattr(r, "route_drc", 1), lambda r: setattr(r, "route_drc", None),
+                   lambda r: r.drc.pop("magic"), lambda r: r.drc.pop("klayout"),
+                   lambda r: setattr(r, "lvs", None), lambda r: r.sta.pop(),
+                   lambda r: r.problems.append("x")):
+        r = copy.copy(block)
+        r.drc, r.sta, r.problems = dict(block.drc), list(block.sta), list(block.problems)
+        mutate(r)
+        assert not r.ok
+
+
+# ----------------------------------------------------------------------------- OpenROAD log
+
+def _or_log(*extra):
+    return "\n".join(["UVK_STAGE read 0.010", "[WARNING ORD-2011] LEF master INV_2 has no liberty cell.",
+                      "UVK_ROUTE_DRC 0", "UVK_STAGE detailed_route 0.500", *extra, "UVK_DONE"]) + "\n"
+
+
+def test_openroad_log_good():
+    times, drc, probs = flow.parse_openroad_log(_or_log())
+    assert drc == 0 and probs == [] and ("openroad detailed_route", 0.5) in times
+
+
+@pytest.mark.parametrize("text", [
+    _or_log("[WARNING DRT-0073] No access point for u3/A."),
+    _or_log("[ERROR GPL-0301] Utilization exceeds 100%."),
+    _or_log("Error: place_route.tcl, 12 invalid command name"),
+    _or_log("UVK_ROUTE_DRC 0"),                               # two counts: undecided
+    _or_log().replace("UVK_ROUTE_DRC 0\n", ""),
+    _or_log().replace("UVK_DONE\n", ""),
+    ""])
+def test_openroad_log_faults(text):
+    _, drc, probs = flow.parse_openroad_log(text)
+    assert probs, text
+
+
+def test_route_violations_fail(tmp_path):
+    _, drc, probs = flow.parse_openroad_log(_or_log().replace("UVK_ROUTE_DRC 0", "UVK_ROUTE_DRC 1"))
+    assert drc == 1 and probs == []
+    r = flow.BlockResult(tmp_path, STAGES, "t", route_drc=drc)
+    assert any("1 DRC violation" in p for p in r.verdict_problems())

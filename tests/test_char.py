@@ -1,0 +1,357 @@
+"""Characterisation (uvkeep library specification, sections 5.1 and 5.2).
+
+Every table type written to Liberty is compared with the independent bench
+(uvkeep.char.independent: its own deck, parallel copies of the cell, numpy measurement)
+run on the same extracted netlist, at each characterisation corner. Tolerances, and why
+they hold and still catch a factor of 2, a swapped edge or sense, or a minimum for a maximum:
+
+- cell_rise, cell_fall, rise_transition, fall_transition: 2% or 0.5 ps. Same simulator and
+  models, different deck, input source and measurement; the two agree to about 0.2% on
+  INV_2. A factor of 2 is 50 to 100%; every compared point is asserted to have a tolerance
+  under half its value, and rise and fall are asserted to differ by more than twice the
+  tolerance at some compared point, so a swap cannot pass.
+- rise_power, fall_power: 2% or 0.1 fJ (energies, pJ). Agreement about 0.2%; rise and fall
+  have opposite signs over most of the table (the kit's split), so a swap is far outside.
+- rise_capacitance, fall_capacitance, capacitance: 1%. Both integrate the input charge over
+  the ramp at the nominal point; agreement about 0.1%. Rise and fall are asserted to differ
+  by more than 2% so a swap is caught.
+- leakage_power per state: 1%. Both are DC operating points; the states differ by decades.
+- timing_sense: equal to the sense the bench observes on the waveforms.
+- max_capacitance: equal to the largest load of the output's own index (its definition),
+  so the smallest load in its place fails. max_transition: equal to the values table's
+  default_max_transition_ns on every input and output pin.
+"""
+
+
+import numpy as np
+import pytest
+
+from uvkeep.cells import Cell, cell as manifest_cell
+from uvkeep.char import arcs, independent, ngspice
+from uvkeep.template import values
+from uvkeep.views import liberty
+
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+JOBS = 2
+TOL = {  # (relative, absolute in the table's unit)
+    "cell_rise": (0.02, 0.0005), "cell_fall": (0.02, 0.0005),
+    "rise_transition": (0.02, 0.0005), "fall_transition": (0.02, 0.0005),
+    "rise_power": (0.02, 0.0001), "fall_power": (0.02, 0.0001),
+}
+TOL_CAP = 0.01
+TOL_LEAK = 0.01
+
+
+def _tol(kind, ref):
+    rel, ab = TOL[kind]
+    return max(rel * abs(ref), ab)
+
+
+@pytest.fixture(scope="module", params=CORNERS)
+def corner_data(request):
+    corner = request.param
+    path = liberty.lib_path(corner)
+    assert path.is_file(), f"{path} is missing"
+    _, ind = liberty.reference(corner, jobs=JOBS)
+    return corner, liberty.read(path), ind
+
+
+def _logic_cells(lib):
+    return [str(g.args[0]).strip('"') for g in lib.get_groups("cell")
+            if manifest_cell(str(g.args[0]).strip('"')).function]
+
+
+# ---------------------------------------------------------------- 5.2: every table type
+
+def _table_misses(vals, pts, kind):
+    """Entries of a Liberty table outside the tolerance of the independent figures."""
+    bad = []
+    for (i, j), ref in pts.items():
+        if abs(vals[i][j] - ref) > _tol(kind, ref):
+            bad.append(f"{kind}[{i}][{j}] {vals[i][j]:.6g} vs independent {ref:.6g}")
+    return bad
+
+
+@pytest.mark.parametrize("kind", list(TOL))
+def test_table_against_independent_bench(corner_data, kind):
+    corner, lib, ind_all = corner_data
+    cells = _logic_cells(lib)
+    assert cells, "no logic cell in the Liberty file"
+    for name in cells:
+        ind = ind_all[name]
+        pts = ind["tables"][kind]
+        assert len(pts) >= 4, f"{name}: too few re-simulated points for {kind}"
+        for (i, j), ref in pts.items():
+            assert _tol(kind, ref) < 0.5 * abs(ref), f"{kind}[{i}][{j}]: tolerance would not catch a factor of 2"
+        _, _, vals = liberty.table(lib, name, ind["pin"], ind["related_pin"], kind)
+        bad = _table_misses(vals, pts, kind)
+        assert not bad, f"{corner} {name}: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("kind", list(TOL))
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("outside", [False, True])
+def test_table_tolerance_edges(corner_data, kind, sign, outside):
+    """One entry moved just inside / just past its tolerance, on each side, at a point where
+    the relative term governs and at one where the absolute floor governs (if any)."""
+    corner, lib, ind_all = corner_data
+    ind = ind_all["INV_2"]
+    pts = ind["tables"][kind]
+    _, _, vals = liberty.table(lib, "INV_2", ind["pin"], ind["related_pin"], kind)
+    rel, ab = TOL[kind]
+    chosen = {max(pts, key=lambda p: abs(pts[p]))}                       # relative term
+    small = [p for p in pts if rel * abs(pts[p]) < ab]
+    if small:
+        chosen.add(small[0])                                               # absolute floor
+    for p in chosen:
+        v = np.array(vals, dtype=float)
+        for q in pts:
+            v[q] = pts[q]                                                  # the rest exact
+        v[p] = pts[p] + sign * _tol(kind, pts[p]) * (1.02 if outside else 0.98)
+        assert bool(_table_misses(v, pts, kind)) == outside, (kind, p)
+
+
+@pytest.mark.parametrize("pair", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
+                                  ("rise_power", "fall_power")])
+def test_rise_and_fall_tell_apart(corner_data, pair):
+    """A swapped edge must fall outside the tolerance somewhere among the compared points."""
+    corner, lib, ind_all = corner_data
+    for name in _logic_cells(lib):
+        r, f = (ind_all[name]["tables"][k] for k in pair)
+        margins = [abs(r[p] - f[p]) - 2 * max(_tol(pair[0], r[p]), _tol(pair[1], f[p])) for p in r]
+        assert max(margins) > 0, f"{corner} {name}: {pair} too close everywhere to catch a swap"
+
+
+def test_timing_sense_matches_waveforms(corner_data):
+    corner, lib, ind_all = corner_data
+    for name in _logic_cells(lib):
+        ind = ind_all[name]
+        pin = lib.get_group("cell", name).get_group("pin", ind["pin"])
+        senses = [str(g["timing_sense"]) for g in pin.get_groups("timing")
+                  if str(g["related_pin"]).strip('"') == ind["related_pin"]]
+        assert senses == [ind["timing_sense"]], f"{corner} {name}: {senses} vs observed {ind['timing_sense']}"
+
+
+def test_pin_capacitance(corner_data):
+    corner, lib, ind_all = corner_data
+    for name in _logic_cells(lib):
+        ind = ind_all[name]
+        pin = lib.get_group("cell", name).get_group("pin", ind["related_pin"])
+        r, f = ind["rise_capacitance"], ind["fall_capacitance"]
+        assert abs(r - f) > 2 * TOL_CAP * max(r, f), "rise and fall capacitance too close to catch a swap"
+        for key, ref in (("rise_capacitance", r), ("fall_capacitance", f), ("capacitance", (r + f) / 2)):
+            assert abs(float(pin[key]) - ref) <= TOL_CAP * ref, \
+                f"{corner} {name} {key}: {pin[key]} vs independent {ref:.6g}"
+
+
+def test_leakage(corner_data):
+    corner, lib, ind_all = corner_data
+    checked = 0
+    for g in lib.get_groups("cell"):
+        name = str(g.args[0]).strip('"')
+        if name not in ind_all:
+            continue
+        ind = ind_all[name]["leakage"]
+        lk = {str(x["when"]).strip('"'): float(x["value"]) for x in g.get_groups("leakage_power")}
+        assert set(lk) == set(ind), f"{name}: states {sorted(lk)} vs {sorted(ind)}"
+        for when, ref in ind.items():
+            assert abs(lk[when] - ref) <= TOL_LEAK * abs(ref), f"{corner} {name} leakage {when}"
+            checked += 1
+        vals = sorted(ind.values())
+        assert vals[-1] > vals[0] * (1 + 2 * TOL_LEAK), "states too close to catch a swap"
+        assert float(g["cell_leakage_power"]) == pytest.approx(np.mean(list(lk.values())), rel=1e-6)
+    assert checked
+
+
+def test_leakage_of_cells_without_logic(corner_data):
+    """Tap and fill cells: area and leakage only; their bench (an op) gives the leakage."""
+    corner, lib, _ = corner_data
+    for g in lib.get_groups("cell"):
+        c = manifest_cell(str(g.args[0]).strip('"'))
+        if c.kind in ("tap", "fill"):
+            assert float(g["area"]) > 0
+            assert g.get_groups("pin") == []
+            assert float(g["cell_leakage_power"]) >= 0
+
+
+def test_max_capacitance_is_largest_load(corner_data):
+    corner, lib, _ = corner_data
+    base = values()["liberty"]["output_load_base_pf"]
+    for name in _logic_cells(lib):
+        c = manifest_cell(name)
+        for out in c.outputs:
+            pin = lib.get_group("cell", name).get_group("pin", out)
+            for g in pin.get_groups("timing"):
+                idx2 = g.get_group("cell_rise").get_array("index_2")[0]
+                assert float(pin["max_capacitance"]) == pytest.approx(max(idx2), rel=1e-9)
+            assert float(pin["max_capacitance"]) == pytest.approx(max(base) * c.drive, rel=1e-9)
+            assert float(pin["max_capacitance"]) != pytest.approx(min(base) * c.drive, rel=1e-3)
+
+
+def test_max_transition(corner_data):
+    corner, lib, _ = corner_data
+    mt = values()["liberty"]["default_max_transition_ns"]
+    assert float(lib["default_max_transition"]) == mt
+    n = 0
+    for name in _logic_cells(lib):
+        for p in manifest_cell(name).inputs + manifest_cell(name).outputs:
+            assert float(lib.get_group("cell", name).get_group("pin", p)["max_transition"]) == mt
+            n += 1
+    assert n
+
+
+def test_table_index_from_values(corner_data):
+    corner, lib, _ = corner_data
+    v = values()["liberty"]
+    for name in _logic_cells(lib):
+        c = manifest_cell(name)
+        for kind in TOL:
+            i1, i2, vals = liberty.table(lib, name, c.outputs[0], c.inputs[0], kind)
+            assert list(i1) == pytest.approx(v["input_transition_ns"])
+            assert list(i2) == pytest.approx([b * c.drive for b in v["output_load_base_pf"]])
+            assert vals.shape == (len(i1), len(i2))
+
+
+# ---------------------------------------------------------------- worst values, both orders
+
+def test_max_capacitance_takes_largest_in_either_order():
+    assert arcs.max_capacitance([0.001, 0.12]) == 0.12
+    assert arcs.max_capacitance([0.12, 0.001]) == 0.12
+    with pytest.raises(ValueError):
+        arcs.max_capacitance([])
+
+
+# ---------------------------------------------------------------- arcs and states
+
+def test_inv2_arc_is_negative_unate():
+    a = arcs.timing_arcs(manifest_cell("INV_2"))
+    assert [(x.related_pin, x.pin, x.sense) for x in a] == [("A", "Y", "negative_unate")]
+
+
+def test_arcs_of_other_functions():
+    sup = {"VPWR": "inout", "VGND": "inout"}
+    and2 = Cell("T_AND", "x", ("A", "B", "Y", "VPWR", "VGND"),
+                {"A": "input", "B": "input", "Y": "output", **sup}, {"Y": "A&B"})
+    a = arcs.timing_arcs(and2)
+    assert [(x.related_pin, x.sense, x.side) for x in a] == [
+        ("A", "positive_unate", (("B", 1),)), ("B", "positive_unate", (("A", 1),))]
+    xor2 = Cell("T_XOR", "x", ("A", "B", "Y", "VPWR", "VGND"),
+                {"A": "input", "B": "input", "Y": "output", **sup}, {"Y": "A^B"})
+    assert {x.sense for x in arcs.timing_arcs(xor2)} == {"non_unate"}
+
+
+def test_leakage_states_cover_all_inputs():
+    assert [w for _, w in arcs.leakage_states(manifest_cell("INV_2"))] == ["!A", "A"]
+    assert [w for _, w in arcs.leakage_states(manifest_cell("TAP_1"))] == [""]
+
+
+# ---------------------------------------------------------------- the runner
+
+def test_parse_output_requires_every_name():
+    ok = "RES a 1.5e-11\nRES b 2\nRES done 1\n"
+    assert ngspice.parse_output(ok, ["a", "b"]) == {"a": 1.5e-11, "b": 2.0}
+    with pytest.raises(ngspice.NgspiceError, match="missing"):
+        ngspice.parse_output(ok, ["a", "b", "c"])
+    with pytest.raises(ngspice.NgspiceError, match="missing"):
+        ngspice.parse_output("RES a 1\n", ["a"])            # never reached its end
+    with pytest.raises(ngspice.NgspiceError, match="unparsed"):
+        ngspice.parse_output("RES a \nRES done 1\n", ["a"])  # echo of a failed meas
+    with pytest.raises(ngspice.NgspiceError, match="error"):
+        ngspice.parse_output("Error: measure  a  trig(TRIG) : out of interval\nRES a 1\nRES done 1\n", ["a"])
+
+
+def _deck(meas_level):
+    return ("* runner test\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 1k\n.control\ntran 10p 1n\n"
+            f"meas tran tx when v(b)={meas_level} rise=1\necho \"RES tx $&tx\"\necho \"RES done 1\"\n"
+            ".endc\n.end\n")
+
+
+def test_runner_finds_a_measurement_and_fails_on_a_missing_one(tmp_path):
+    r = ngspice.run(ngspice.Job("good", _deck(0.25), ["tx"]), tmp_path / "good")
+    assert r["tx"] == pytest.approx(0.5e-9, rel=1e-3)
+    assert (tmp_path / "good" / ".spiceinit").read_text().startswith("set num_threads=1")
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run(ngspice.Job("bad", _deck(0.75), ["tx"]), tmp_path / "bad")   # never crosses
+
+
+def test_pool_gives_each_job_its_folder_and_reports_failures(tmp_path):
+    jobs = [ngspice.Job(f"j{k}", _deck(0.1 * (k + 1)), ["tx"]) for k in range(3)]
+    res = ngspice.run_pool(jobs, 2, tmp_path)
+    assert sorted(res) == ["j0", "j1", "j2"]
+    assert all((tmp_path / f"j{k}" / "bench.sp").is_file() for k in range(3))
+    jobs.append(ngspice.Job("j3", _deck(0.9), ["tx"]))
+    with pytest.raises(ngspice.NgspiceError, match="1 of 4"):
+        ngspice.run_pool(jobs, 2, tmp_path / "again")
+
+
+def _netlist(tmp_path, ports):
+    p = tmp_path / "n.spice"
+    p.write_text(f".subckt INV_2 {ports}\nXN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                 "XP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15\n.ends\n")
+    return p
+
+
+def test_port_order_is_checked(tmp_path):
+    ngspice.check_ports(_netlist(tmp_path, "A Y VPWR VGND"), "INV_2", manifest_cell("INV_2").pins)
+    with pytest.raises(ngspice.NgspiceError, match="declared pin order"):
+        ngspice.check_ports(_netlist(tmp_path, "Y A VPWR VGND"), "INV_2", manifest_cell("INV_2").pins)
+
+
+def _fake_results(jobs, vdd, rise_supply_j=None, settle=True):
+    """Results of every expected measurement: output at its rail, no leakage, and a supply
+    charge of C*V (output rise) or none (output fall)."""
+    res = {}
+    for j in jobs:
+        r = {}
+        for name in j.expected:
+            r[name] = 1e-11
+        if j.meta["kind"] == "arc":
+            rail = vdd if j.meta["out_edge"] == "rise" else 0.0
+            for i, jj, tin, load, tend in j.meta["points"]:
+                k = f"{i}{jj}"
+                r[f"y{k}"] = rail if settle else vdd / 2
+                r[f"l{k}"] = 0.0
+                r[f"q{k}"] = -(load * 1e-12 * vdd) if j.meta["out_edge"] == "rise" else 0.0
+        res[j.name] = r
+    return res
+
+
+def test_energy_convention_and_settling(tmp_path):
+    """A rise drawing exactly C*V^2 from VPWR writes +C*V^2/2, a fall drawing nothing writes
+    -C*V^2/2 (the kit's split); an output that has not settled fails the run."""
+    corner = "tt_025C_1v80"
+    vdd = values()["corners"][corner]["voltage_v"]
+    req = arcs.Request("INV_2", _netlist(tmp_path, "A Y VPWR VGND"), corner, 1.0)
+    jobs = arcs._jobs(req)
+    d = arcs._assemble(req, jobs, _fake_results(jobs, vdd))
+    a = d["arcs"][0]
+    loads = a["index_2"]
+    for row_r, row_f in zip(a["rise_power"], a["fall_power"]):
+        assert row_r == pytest.approx([0.5 * c * vdd ** 2 for c in loads], rel=1e-9)
+        assert row_f == pytest.approx([-0.5 * c * vdd ** 2 for c in loads], rel=1e-9)
+    with pytest.raises(ngspice.NgspiceError, match="not settled"):
+        arcs._assemble(req, jobs, _fake_results(jobs, vdd, settle=False))
+
+
+def test_decks_keep_the_kit_path_out(tmp_path):
+    req = arcs.Request("INV_2", _netlist(tmp_path, "A Y VPWR VGND"), "ss_100C_1v60", 1.0)
+    for j in arcs._jobs(req):
+        assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" in j.deck
+        assert ".temp 100" in j.deck
+
+
+# ---------------------------------------------------------------- the independent bench
+
+def test_crossing_in_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    up = np.array([0.0, 0.0, 1.0, 1.0])
+    assert independent._crossing(t, up, 0.5, 0, 3, +1) == pytest.approx(1.5)
+    assert independent._crossing(t, 1 - up, 0.5, 0, 3, -1) == pytest.approx(1.5)
+    with pytest.raises(RuntimeError):
+        independent._crossing(t, up, 0.5, 0, 3, -1)
+
+
+def test_trapezoid_interpolates_window_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    y = np.array([1.0, 1.0, 1.0])
+    assert independent._trapz(t, y, 0.25, 1.5) == pytest.approx(1.25)

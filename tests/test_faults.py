@@ -1,0 +1,84 @@
+"""The faults of the uvkeep library specification, section 4.8, that the cells built so far
+can carry: each is a patch in tests/cases/faults/ (its first lines say it is a deliberate
+test bug) applied to a copy of the tree, and the named gate must fail on the copy with a
+verdict (exit code 1), not merely fail to run (exit code 2). Control patches just inside
+a limit must pass. The list is fixed: every fault runs on every CI run."""
+
+import pytest
+
+from conftest import patched_tree, run_cli, run_python
+
+CTX = "from uvkeep import arrays; arrays.write_contexts('ctx')"
+
+
+def _contexts(tree):
+    r = run_python(tree, CTX)
+    assert r.returncode == 0, r.stderr
+    return tree / "ctx"
+
+
+def _drc(tree, deck, top="INV_2_between_taps"):
+    return run_cli(["drc", _contexts(tree) / f"{top}.gds", "--top", top, "--deck", deck],
+                   tree=tree)
+
+
+def _lvs(tree, cell="INV_2"):
+    r = run_cli(["gds", cell, "-o", tree / "gds"], tree=tree)
+    assert r.returncode == 0, r.stderr
+    return run_cli(["lvs", tree / "gds" / f"{cell}.gds",
+                    tree / "src" / "uvkeep" / "cdl" / f"{cell}.cdl", "--cell", cell], tree=tree)
+
+
+def _spacing_cut(tmp_path, deck):
+    """li1 spacing 5 nm below li.3: each deck on its own must report it."""
+    tree = patched_tree(tmp_path, "drc_spacing_cut")
+    r = _drc(tree, deck)
+    assert r.returncode == 1, f"{deck} DRC did not fail the spacing cut:\n{r.stdout}{r.stderr}"
+    assert "li.3" in r.stdout, r.stdout
+
+
+def test_drc_spacing_cut_magic(tmp_path):
+    _spacing_cut(tmp_path, "magic")
+
+
+def test_drc_spacing_cut_klayout(tmp_path):
+    _spacing_cut(tmp_path, "klayout")
+
+
+@pytest.mark.parametrize("deck", ["magic", "klayout"])
+def test_drc_spacing_at_rule(tmp_path, deck):
+    """The control: the same pad at exactly the li1 spacing passes each deck."""
+    tree = patched_tree(tmp_path, "drc_spacing_at_rule")
+    r = _drc(tree, deck)
+    assert r.returncode == 0, r.stdout + r.stderr
+
+
+def test_lvs_contact_removed(tmp_path):
+    tree = patched_tree(tmp_path, "lvs_contact_removed")
+    r = _lvs(tree)
+    assert r.returncode == 1, f"LVS did not fail the removed contact:\n{r.stdout}{r.stderr}"
+
+
+def test_lvs_width_past_tolerance(tmp_path):
+    """nfet W 1.5% past the schematic: LVS alone catches it, DRC stays clean."""
+    tree = patched_tree(tmp_path, "lvs_width_past_tolerance")
+    r = _lvs(tree)
+    assert r.returncode == 1, f"LVS did not fail W past tolerance:\n{r.stdout}{r.stderr}"
+    for deck in ("magic", "klayout"):
+        d = _drc(tree, deck)
+        assert d.returncode == 0, f"{deck} DRC is not clean on the W fault:\n{d.stdout}{d.stderr}"
+
+
+def test_lvs_width_inside_tolerance(tmp_path):
+    tree = patched_tree(tmp_path, "lvs_width_inside_tolerance")
+    r = _lvs(tree)
+    assert r.returncode == 0, f"LVS failed W inside tolerance:\n{r.stdout}{r.stderr}"
+
+
+def test_lvs_ports_swapped(tmp_path):
+    """A and Y swapped in the CDL subcircuit line: LVS alone catches it (the layout and
+    hence DRC are untouched by the patch)."""
+    tree = patched_tree(tmp_path, "lvs_ports_swapped")
+    r = _lvs(tree)
+    assert r.returncode == 1, f"LVS did not fail swapped ports:\n{r.stdout}{r.stderr}"
+    assert "differ from the declared order" in r.stdout, r.stdout

@@ -1,0 +1,163 @@
+"""The kit-copy XOR (uvkeep library specification, section 3.4) on shapes drawn here, with
+a planted "kit" folder in tmp: an identical cell and a mirrored copy are flagged, a cell
+just inside the threshold is flagged and one just outside is not (each cell as the
+checked one and as the kit one), and a garbled GDS or an empty kit folder fails."""
+
+import gdstk
+import pytest
+
+from uvkeep.signoff import kitcopy
+
+F = 0.10   # values table, consistency.kit_copy_xor_fraction (checked below)
+DIFF, POLY, LI1, MET1 = (65, 20), (66, 20), (67, 20), (68, 20)
+
+
+def write(path, name, rects):
+    """One cell of rectangles ((x0, y0, x1, y1) in nm, (layer, datatype)) at 1 nm."""
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    c = lib.new_cell(name)
+    for (x0, y0, x1, y1), (ln, dt) in rects:
+        c.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+    return path
+
+
+# An asymmetric cell on all four layers, so that mirroring changes it.
+SHAPE = [((0, 0, 3000, 480), MET1), ((0, 3600, 3000, 4080), MET1), ((400, 600, 900, 1300), DIFF),
+         ((400, 2600, 2500, 3300), DIFF), ((600, 500, 750, 3400), POLY),
+         ((1200, 800, 1370, 3000), LI1), ((2200, 700, 2370, 1500), LI1)]
+
+
+def mirror_y(rects, width=3000):
+    return [((width - x1, y0, width - x0, y1), l) for (x0, y0, x1, y1), l in rects]
+
+
+def scan(tmp_path, mine, kit, name="MINE"):
+    gds = write(tmp_path / "mine" / f"{name}.gds", name, mine)
+    write(tmp_path / "kit" / "lib" / "kitlib.gds", "KITCELL", kit)
+    return kitcopy.run(gds, name, kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+
+
+def test_threshold_is_the_values_table():
+    from uvkeep.template import values
+    assert values()["consistency"]["kit_copy_xor_fraction"] == F
+
+
+def test_identical_cell_flagged(tmp_path):
+    r = scan(tmp_path, SHAPE, SHAPE)
+    assert not r.ok and r.error is None, r.summary()
+    assert r.fraction == 0.0 and r.closest[1] == "KITCELL"
+
+
+def test_shifted_identical_cell_flagged(tmp_path):
+    # aligned by the lower-left of the bounding box: an offset copy is still a copy
+    moved = [((x0 + 5000, y0 - 700, x1 + 5000, y1 - 700), l) for (x0, y0, x1, y1), l in SHAPE]
+    r = scan(tmp_path, moved, SHAPE)
+    assert not r.ok and r.fraction == 0.0, r.summary()
+
+
+def test_mirrored_copy_flagged(tmp_path):
+    r = scan(tmp_path, mirror_y(SHAPE), SHAPE)
+    assert not r.ok and r.fraction == 0.0, r.summary()
+    assert r.closest[2] == "MY" and r.flagged, r.summary()
+    # unmirrored, the two differ by far more than the threshold: the orientations matter
+    assert unmirrored_fraction(tmp_path, SHAPE, mirror_y(SHAPE)) > 3 * F
+
+
+def unmirrored_fraction(tmp_path, a, b):
+    import klayout.db as db
+    regs = []
+    for name, rects in (("A", a), ("B", b)):
+        ly = db.Layout()
+        ly.read(str(write(tmp_path / f"{name}.gds", name, rects)))
+        regs.append(kitcopy._normalise(kitcopy._layer_regions(ly, ly.top_cell())))
+    return kitcopy.xor_fraction(*regs)
+
+
+def box(w):
+    """A 1000 nm tall met1 bar w nm wide: against the 1000 nm one, XOR/union = (1000 - w)/1000."""
+    return [((0, 0, w, 1000), MET1)]
+
+
+@pytest.mark.parametrize("mine,kit", [(901, 1000), (1000, 901)], ids=["smaller", "larger"])
+def test_just_inside_threshold_flagged(tmp_path, mine, kit):
+    r = scan(tmp_path, box(mine), box(kit))
+    assert r.fraction == pytest.approx(0.099), r.summary()
+    assert not r.ok and r.flagged, r.summary()
+
+
+@pytest.mark.parametrize("mine,kit", [(899, 1000), (1000, 899)], ids=["smaller", "larger"])
+def test_just_outside_threshold_passes(tmp_path, mine, kit):
+    r = scan(tmp_path, box(mine), box(kit))
+    assert r.ok and not r.flagged, r.summary()
+    assert r.fraction == pytest.approx(0.101), r.summary()
+
+
+@pytest.mark.parametrize("order", ["mine_first", "kit_first"])
+def test_fraction_summed_over_layers(tmp_path, order):
+    # 1000x1000 on each of the four layers, one layer 40% short: XOR 400k over union 4000k
+    full = [((0, 0, 1000, 1000), l) for l in (DIFF, POLY, LI1, MET1)]
+    short = full[:3] + [((0, 0, 600, 1000), MET1)]
+    a, b = (full, short) if order == "mine_first" else (short, full)
+    r = scan(tmp_path, a, b)
+    assert r.fraction == pytest.approx(0.1), r.summary()
+    assert r.ok, r.summary()      # 0.1 is not below 0.1
+
+
+def test_closest_is_the_least_fraction(tmp_path):
+    # two kit cells, 0.05 and 0.3 away: the report names the nearer one, whichever comes first
+    for first, second in (((950, "NEAR"), (700, "FAR")), ((700, "FAR"), (950, "NEAR"))):
+        d = tmp_path / first[1]
+        lib = gdstk.Library("k", unit=1e-6, precision=1e-9)
+        for w, name in (first, second):
+            c = lib.new_cell(name)
+            c.add(gdstk.rectangle((0, 0), (w / 1000, 1), layer=68, datatype=20))
+        (d / "kit").mkdir(parents=True)
+        lib.write_gds(str(d / "kit" / "k.gds"))
+        gds = write(d / "MINE.gds", "MINE", box(1000))
+        r = kitcopy.run(gds, "MINE", kit_dirs=[d / "kit"], workdir=d / "runs")
+        assert r.closest[1] == "NEAR" and r.fraction == pytest.approx(0.05), r.summary()
+        assert [x[2] for x in r.flagged] == ["NEAR"] * len(r.flagged) and r.flagged
+
+
+def test_area_bound_never_rules_out_a_copy():
+    # sum min / sum max from exact areas, and with looser bounds on either side
+    a = [100.0, 0.0, 50.0, 10.0]
+    assert kitcopy.area_bound(a, a, a) == 1.0
+    assert kitcopy.area_bound(a, [200, 0, 50, 10], [100, 0, 50, 10]) == 1.0
+    assert kitcopy.area_bound(a, [50, 0, 50, 10], [50, 0, 50, 10]) == pytest.approx(110 / 160)
+    # unequal inputs in both orders give the same bound (min and max, not first and second)
+    assert kitcopy.area_bound([1, 2, 3, 4], [4, 3, 2, 1], [4, 3, 2, 1]) == \
+        kitcopy.area_bound([4, 3, 2, 1], [1, 2, 3, 4], [1, 2, 3, 4]) == pytest.approx(6 / 14)
+
+
+def test_garbled_gds_fails(tmp_path):
+    bad = tmp_path / "MINE.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02\x00\x03" + b"garbage" * 20)
+    write(tmp_path / "kit" / "k.gds", "KITCELL", SHAPE)
+    r = kitcopy.run(bad, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+    assert not r.ok and r.error, r.summary()
+
+
+def test_garbled_kit_gds_fails(tmp_path):
+    gds = write(tmp_path / "MINE.gds", "MINE", SHAPE)
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "k.gds").write_bytes(b"garbage" * 20)
+    r = kitcopy.run(gds, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+    assert not r.ok and r.error, r.summary()
+
+
+def test_kit_folder_without_gds_fails(tmp_path):
+    gds = write(tmp_path / "MINE.gds", "MINE", SHAPE)
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "README").write_text("no layout here\n")
+    r = kitcopy.run(gds, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+    assert not r.ok and r.error, r.summary()
+
+
+def test_missing_top_cell_fails(tmp_path):
+    gds = write(tmp_path / "MINE.gds", "MINE", SHAPE)
+    write(tmp_path / "kit" / "k.gds", "KITCELL", SHAPE)
+    r = kitcopy.run(gds, "nokit_cell", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+    assert not r.ok and r.error, r.summary()

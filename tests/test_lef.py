@@ -1,0 +1,313 @@
+"""LEF writer and LEF check (uvkeep library specification, sections 1.2, 1.3, 4.7, 4.8, 4.9).
+
+The writer is tested on shapes these tests draw; the check on the committed LEF against the
+cells built from source, and on faults: a pin moved off its shape (a patch applied to a copy
+of the writer), a pin moved by one manufacturing grid, a removed or garbled LEF, one pin of
+one cell wrong while the rest are right."""
+
+import re
+
+import gdstk
+import pytest
+
+from conftest import patched_tree, run_python
+from uvkeep.template import layer, template
+from uvkeep.views import lef
+
+
+# ----------------------------------------------------------------------------- drawn cells
+
+def _rect(cell, name, x0, y0, x1, y1):
+    ln, dt = layer(name)
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
+
+
+def _pin(cell, lname, text, x0, y0, x1, y1, label_at=None):
+    _rect(cell, lname, x0, y0, x1, y1)
+    _rect(cell, f"{lname}_pin", x0, y0, x1, y1)
+    ln, dt = layer(f"{lname}_label")
+    x, y = label_at or ((x0 + x1) / 2, (y0 + y1) / 2)
+    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=ln, texttype=dt))
+
+
+def _frame(cell, width):
+    h, rw = template()["frame"]["height"], template()["frame"]["rails"]["width"]
+    _rect(cell, "prbnd", 0, 0, width, h)
+    _pin(cell, "met1", "VGND", 0, -rw // 2, width, rw // 2)
+    _pin(cell, "met1", "VPWR", 0, h - rw // 2, width, h + rw // 2)
+
+
+def drawn_inv(a_shift=0):
+    c = gdstk.Cell("INV_2")
+    _frame(c, 920)
+    _pin(c, "li1", "A", 145 + a_shift, 1020, 315 + a_shift, 2720)
+    _pin(c, "li1", "Y", 605, 340, 775, 3740, label_at=(690, 2000))
+    _rect(c, "li1", 400, 3400, 775, 3570)          # joins Y: one merged L-shaped port
+    _rect(c, "li1", 145, 0, 315, 400)              # source strap: OBS
+    _rect(c, "li1", 145, 300, 315, 600)            # overlaps the strap: merged into it
+    _rect(c, "met1", 400, 1500, 560, 1800)         # internal met1: OBS
+    return c
+
+
+def drawn_tap():
+    c = gdstk.Cell("TAP_1")
+    _frame(c, 460)
+    _rect(c, "li1", 145, 0, 315, 500)
+    return c
+
+
+def drawn_fill():
+    c = gdstk.Cell("FILL_1")
+    _frame(c, 460)
+    return c
+
+
+def drawn():
+    return [drawn_inv(), drawn_tap(), drawn_fill()]
+
+
+def _gds(path, cells):
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    for c in cells:
+        lib.add(c)
+    lib.write_gds(str(path))
+    return path
+
+
+def _macro(text, name):
+    m = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", text, re.M | re.S)
+    assert m, f"no MACRO {name}"
+    return m.group(1)
+
+
+def _pin_block(macro, pin):
+    m = re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}$", macro, re.M | re.S)
+    assert m, f"no PIN {pin}"
+    return m.group(1)
+
+
+# ----------------------------------------------------------------------------- the writer
+
+def test_cell_lef_from_drawn_shapes():
+    t = lef.text(drawn())
+    site = template()["frame"]["site"]
+    inv = _macro(t, "INV_2")
+    assert "  CLASS CORE ;" in inv and f"  SITE {site['name']} ;" in inv
+    assert "  SYMMETRY X Y ;" in inv and "  ORIGIN 0 0 ;" in inv
+    assert "  SIZE 0.92 BY 4.08 ;" in inv
+    assert "  CLASS CORE WELLTAP ;" in _macro(t, "TAP_1")
+    assert "  CLASS CORE SPACER ;" in _macro(t, "FILL_1")
+    a = _pin_block(inv, "A")
+    assert "DIRECTION INPUT ;" in a and "USE SIGNAL ;" in a
+    assert re.findall(r"RECT .*;", a) == ["RECT 0.145 1.02 0.315 2.72 ;"]
+    y = _pin_block(inv, "Y")
+    assert "DIRECTION OUTPUT ;" in y and "LAYER li1 ;" in y
+    # The L-shaped Y port, merged and cut into rectangles covering exactly its area.
+    rects = [tuple(float(v) for v in r.split()) for r in re.findall(r"RECT (.*) ;", y)]
+    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in rects)
+    assert area == pytest.approx(0.17 * 3.4 + 0.205 * 0.17, abs=1e-9)
+    vpwr, vgnd = _pin_block(inv, "VPWR"), _pin_block(inv, "VGND")
+    assert "USE POWER ;" in vpwr and "LAYER met1 ;" in vpwr and "RECT 0 3.84 0.92 4.32 ;" in vpwr
+    assert "USE GROUND ;" in vgnd and "RECT 0 -0.24 0.92 0.24 ;" in vgnd
+    obs = inv.split("  OBS\n")[1]
+    assert "RECT 0.145 0 0.315 0.6 ;" in obs            # two overlapping li1 rects, merged
+    assert "LAYER met1 ;" in obs and "RECT 0.4 1.5 0.56 1.8 ;" in obs
+    assert "0.145 1.02" not in obs                     # pin shapes are not obstructions
+    assert "OBS" not in _macro(t, "FILL_1")
+
+
+def test_pin_order_is_the_manifests():
+    t = _macro(lef.text(drawn()), "INV_2")
+    assert re.findall(r"^  PIN (\S+)$", t, re.M) == ["A", "Y", "VPWR", "VGND"]
+
+
+def test_tech_fragment_from_template(monkeypatch):
+    t = lef.tech_text()
+    assert re.search(r"SITE uvkeep_site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.46 BY 4.08 ;\n"
+                     r"END uvkeep_site", t)
+    # Values come from the template file: a changed site shows in the fragment.
+    monkeypatch.setitem(template()["frame"]["site"], "name", "other_site")
+    monkeypatch.setitem(template()["frame"]["site"], "width", 920)
+    t = lef.tech_text()
+    assert "SITE other_site" in t and "SIZE 0.92 BY 4.08 ;" in t
+
+
+def test_layers_come_from_template(monkeypatch):
+    # Labels read from another GDS layer in the template: the writer no longer finds A, Y.
+    cells = drawn()
+    monkeypatch.setitem(template()["layers"], "li1_label", [67, 99])
+    with pytest.raises(ValueError, match="layout pins differ"):
+        lef.text(cells)
+
+
+def test_writer_rejects_label_off_its_shape():
+    c = drawn_inv()
+    ln, dt = layer("li1_label")
+    c.add(gdstk.Label("A", (3.0, 3.0), layer=ln, texttype=dt))
+    with pytest.raises(ValueError, match="lies on no li1 shape"):
+        lef.text([c, drawn_tap(), drawn_fill()])
+
+
+def test_writer_rejects_boundary_off_origin():
+    c = gdstk.Cell("FILL_1")
+    _frame(c, 460)
+    c.remove(*[p for p in c.polygons if (p.layer, p.datatype) == layer("prbnd")])
+    _rect(c, "prbnd", 10, 0, 470, 4080)
+    with pytest.raises(ValueError, match="not at the origin"):
+        lef.text([c])
+
+
+def test_rectangles_of_shapes():
+    L = gdstk.Polygon([(0, 0), (300, 0), (300, 100), (100, 100), (100, 400), (0, 400)])
+    rs = lef.rectangles(L)
+    assert sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in rs) == 300 * 100 + 100 * 300
+    ring = gdstk.boolean(gdstk.rectangle((0, 0), (500, 500)), gdstk.rectangle((100, 100), (400, 400)),
+                         "not", precision=1)
+    rs = [r for p in ring for r in lef.rectangles(p)]
+    assert sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in rs) == 500 * 500 - 300 * 300
+    with pytest.raises(ValueError, match="not rectilinear"):
+        lef.rectangles(gdstk.Polygon([(0, 0), (100, 0), (50, 77)]))
+
+
+# ----------------------------------------------------------------------------- the check
+
+@pytest.fixture(scope="module")
+def cell_gds(tmp_path_factory):
+    """The cells' GDS, built from source once for this module."""
+    return lef.build_gds(["INV_2", "TAP_1", "FILL_1"], tmp_path_factory.mktemp("lef_gds"))
+
+
+def test_committed_cell_lef_matches_layout():
+    r = lef.check(lef.CELL_LEF)            # cells rebuilt from source
+    assert r.ok, r.summary()
+    assert r.cells == ["INV_2", "TAP_1", "FILL_1"]
+
+
+def test_committed_tech_lef_matches_template():
+    r = lef.check(lef.TECH_LEF)
+    assert r.ok, r.summary()
+
+
+def test_check_on_given_gds(cell_gds):
+    r = lef.check(lef.CELL_LEF, gds=cell_gds)
+    assert r.ok, r.summary()
+
+
+def test_check_on_drawn_shapes(tmp_path):
+    g = _gds(tmp_path / "d.gds", drawn())
+    out = lef.write(drawn(), tmp_path / "d.lef")
+    assert lef.check(out, gds=g).ok
+
+
+def test_whitespace_is_normalised(tmp_path):
+    """Control: the same LEF re-indented and with blank lines added passes."""
+    t = lef.CELL_LEF.read_text()
+    p = tmp_path / "ws.lef"
+    p.write_text("\n\n".join("\t" + re.sub(r" +", "   ", ln.strip()) for ln in t.splitlines()))
+    r = lef.check(p)
+    assert r.ok, r.summary()
+
+
+def _fault_lef(tmp_path, patch):
+    """The LEF that the patched copy of the writer writes for the cells built from source."""
+    tree = patched_tree(tmp_path / "tree", patch)
+    out = tmp_path / "faulty.lef"
+    r = run_python(tree, "from uvkeep.views import lef\n"
+                         f"lef.write(['INV_2', 'TAP_1', 'FILL_1'], {str(out)!r})\n"
+                         f"r = lef.check({str(out)!r})\n"
+                         "print('SELFCHECK', r.text_ok, r.geometry_ok)\n")
+    assert r.returncode == 0, r.stderr
+    return tree, out, r.stdout
+
+
+def _only_pin_wrong(res, cell, pin):
+    geo = [p for p in res.problems if "committed LEF differs" not in p]
+    assert geo, res.summary()
+    assert all(p.startswith(f"{cell}: pin {pin} ") for p in geo), res.summary()
+
+
+def test_lef_pin_moved(tmp_path):
+    """Section 4.8: INV_2's pin A moved one pin pitch, off its li1 shape (onto Y's)."""
+    tree, out, stdout = _fault_lef(tmp_path, "lef_pin_moved")
+    r = lef.check(out)
+    assert not r.ok and not r.geometry_ok and not r.text_ok, r.summary()
+    assert "off the layout's A shape" in r.summary()
+    _only_pin_wrong(r, "INV_2", "A")           # one pin of one cell wrong, the rest right
+    # The copy's own check regenerates the same wrong LEF (text equal) and still fails on
+    # the geometry term alone.
+    assert "SELFCHECK True False" in stdout, stdout
+
+
+def test_lef_pin_moved_one_grid(tmp_path):
+    """INV_2's pin Y moved by one manufacturing grid (5 nm): the check fails."""
+    assert template()["manufacturing_grid_nm"] == 5
+    tree, out, stdout = _fault_lef(tmp_path, "lef_pin_moved_one_grid")
+    r = lef.check(out)
+    assert not r.ok and not r.geometry_ok, r.summary()
+    _only_pin_wrong(r, "INV_2", "Y")
+    assert "SELFCHECK True False" in stdout, stdout
+
+
+def test_lef_pin_moved_on_drawn_shapes(tmp_path):
+    """Geometry term alone on drawn shapes, both directions of a one-grid move."""
+    g = _gds(tmp_path / "d.gds", drawn())
+    lays = lef.layouts([g])
+    for shift in (+5, -5):
+        moved = lef.text([drawn_inv(a_shift=shift), drawn_tap(), drawn_fill()])
+        probs = lef.geometry_problems(lef.parse(moved), lays)
+        assert len(probs) == 1 and probs[0].startswith("INV_2: pin A li1 RECT"), probs
+    assert lef.geometry_problems(lef.parse(lef.text(drawn())), lays) == []
+
+
+def test_removed_lef_fails(tmp_path):
+    r = lef.check(tmp_path / "absent.lef")
+    assert not r.ok and "cannot read LEF" in r.summary()
+
+
+@pytest.mark.parametrize("garble", ["truncated", "empty", "junk", "letter", "no_end"])
+def test_garbled_lef_fails(tmp_path, garble):
+    t = lef.CELL_LEF.read_text()
+    g = {"truncated": t[: len(t) // 2],
+         "empty": "",
+         "junk": t.replace("  SYMMETRY X Y ;", "  SYMMETRY X Y ;\n  FROB 1 ;", 1),
+         "letter": re.sub(r"RECT (\S+)", r"RECT \1x", t, count=1),
+         "no_end": t.replace("END LIBRARY", "")}[garble]
+    p = tmp_path / "g.lef"
+    p.write_text(g)
+    r = lef.check(p)
+    assert not r.ok, r.summary()
+
+
+def test_macro_removed_fails(tmp_path):
+    t = lef.CELL_LEF.read_text()
+    p = tmp_path / "m.lef"
+    p.write_text(re.sub(r"^MACRO TAP_1\n.*?^END TAP_1\n", "", t, flags=re.M | re.S))
+    r = lef.check(p)
+    assert not r.ok and "TAP_1: layout cell has no MACRO" in r.summary(), r.summary()
+
+
+def test_one_pin_removed_fails(tmp_path):
+    t = lef.CELL_LEF.read_text()
+    p = tmp_path / "p.lef"
+    p.write_text(re.sub(r"^  PIN Y\n.*?^  END Y\n", "", t, flags=re.M | re.S))
+    r = lef.check(p)
+    assert not r.ok and "INV_2: layout pin Y has no LEF PIN" in r.summary(), r.summary()
+
+
+def test_first_difference_is_printed(tmp_path):
+    t = lef.CELL_LEF.read_text()
+    p = tmp_path / "d.lef"
+    p.write_text(t.replace("CLASS CORE WELLTAP", "CLASS CORE", 1))
+    r = lef.check(p)
+    assert not r.ok and not r.text_ok and r.geometry_ok
+    assert "committed 'CLASS CORE ;', regenerated 'CLASS CORE WELLTAP ;'" in r.summary()
+
+
+def test_regeneration_failure_fails(tmp_path):
+    """A GDS the writer cannot read (no uvkeep cell in it) fails the check."""
+    g = tmp_path / "other.gds"
+    lib = gdstk.Library()
+    lib.new_cell("OTHER").add(gdstk.rectangle((0, 0), (1, 1)))
+    lib.write_gds(str(g))
+    r = lef.check(lef.CELL_LEF, gds=g)
+    assert not r.ok and "cannot regenerate" in r.summary()

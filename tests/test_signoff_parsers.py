@@ -1,0 +1,469 @@
+"""Parsers and verdict functions of the sign-off gates, on small inputs written here:
+netgen's report and JSON, the .subckt port order, Magic's DRC count, KLayout's report
+database, the post-layout sample and DC verdicts, and every worst or least value judged."""
+
+import json
+
+import pytest
+
+from uvkeep.signoff import CannotRun, DrcResult, drc_klayout, drc_magic, lvs, postlayout
+from uvkeep.signoff.extract import check_port_order, subckt_ports
+
+# ---------------------------------------------------------------- netgen
+
+MATCH_REPORT = """\
+Subcircuit summary:
+Circuit 1: INV_2                            |Circuit 2: INV_2
+Number of devices: 2                        |Number of devices: 2
+Netlists match uniquely.
+Cell pin lists are equivalent.
+Final result: Circuits match uniquely.
+.
+"""
+
+PINS = ["A", "Y", "VPWR", "VGND"]
+
+
+def netgen_json(**last):
+    elem = {"name": ["INV_2", "INV_2"], "devices": [[], []], "nets": [4, 4],
+            "badnets": [], "badelements": [], "pins": [PINS, PINS]}
+    elem.update(last)
+    return json.dumps([{"pins": [["1", "2"], ["1", "2"]]}, elem])
+
+
+def test_netgen_match():
+    assert lvs.netgen_verdict(MATCH_REPORT, netgen_json()) == []
+
+
+def test_netgen_last_final_result_mismatch():
+    # a match for a subcell first, then the top cell fails: the last line decides
+    report = MATCH_REPORT + "\nFinal result: Netlists do not match.\n"
+    bad = lvs.netgen_verdict(report, netgen_json())
+    assert bad and "do not match" in bad[0]
+
+
+def test_netgen_earlier_mismatch_last_match_passes():
+    report = "Final result: Top level cell failed pin matching.\n" + MATCH_REPORT
+    assert lvs.netgen_verdict(report, netgen_json()) == []
+
+
+def test_netgen_no_final_result():
+    assert lvs.netgen_verdict("Netlists match uniquely.\n", netgen_json())
+
+
+def test_netgen_property_errors_in_report():
+    report = MATCH_REPORT + "Property errors were found.\n"
+    assert any("Property errors" in b for b in lvs.netgen_verdict(report, netgen_json()))
+
+
+def test_netgen_property_errors_in_json():
+    props = [[["sky130_fd_pr__nfet_01v8:1", [["w", "0.65"]]],
+              ["sky130_fd_pr__nfet_01v8:N1", [["w", "0.657"]]]]]
+    bad = lvs.netgen_verdict(MATCH_REPORT, netgen_json(properties=props))
+    assert any("property" in b for b in bad)
+
+
+def test_netgen_empty_properties_pass():
+    assert lvs.netgen_verdict(MATCH_REPORT, netgen_json(properties=[])) == []
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_netgen_unmatched_pin(side):
+    pins = [list(PINS), list(PINS)]
+    pins[side][1] = "(no matching pin)"
+    assert lvs.netgen_verdict(MATCH_REPORT, netgen_json(pins=pins))
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_netgen_extra_pin(side):
+    pins = [list(PINS), list(PINS)]
+    pins[side] = pins[side] + ["(no pin)"]
+    pins[1 - side] = pins[1 - side] + ["EXTRA"]
+    assert lvs.netgen_verdict(MATCH_REPORT, netgen_json(pins=pins))
+
+
+def test_netgen_bad_nets_and_elements():
+    assert lvs.netgen_verdict(MATCH_REPORT, netgen_json(badnets=[[["Y", []]]]))
+    assert lvs.netgen_verdict(MATCH_REPORT, netgen_json(badelements=[[["X0", []]]]))
+
+
+def test_netgen_missing_json():
+    assert any("JSON missing" in b for b in lvs.netgen_verdict(MATCH_REPORT, None))
+
+
+def test_netgen_missing_report():
+    assert any("report missing" in b for b in lvs.netgen_verdict(None, netgen_json()))
+
+
+@pytest.mark.parametrize("text", ["[{", "", "{}", "[]", "[1, 2]",
+                                  json.dumps([{"name": ["INV_2", "INV_2"], "pins": [PINS, PINS]}]),
+                                  json.dumps([{"badnets": [], "badelements": [], "pins": [PINS]}])])
+def test_netgen_garbled_json(text):
+    bad = lvs.netgen_verdict(MATCH_REPORT, text)
+    assert any("unreadable" in b for b in bad), bad
+
+
+# ---------------------------------------------------------------- .subckt port order
+
+CDL = """* INV_2
+.SUBCKT INV_2 A Y VPWR VGND
+XMN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+.ENDS INV_2
+"""
+
+
+def test_port_order_equal_passes():
+    assert check_port_order(CDL, "INV_2", PINS) == []
+
+
+def test_port_order_two_swapped_fails():
+    assert check_port_order(CDL.replace("A Y VPWR", "Y A VPWR", 1), "INV_2", PINS)
+    assert check_port_order(CDL, "INV_2", ["A", "Y", "VGND", "VPWR"])
+
+
+def test_port_order_missing_subckt_fails():
+    assert check_port_order(CDL, "INV_4", PINS)
+    assert check_port_order("", "INV_2", PINS)
+
+
+def test_port_order_extra_or_missing_port_fails():
+    assert check_port_order(CDL.replace("VGND\n", "VGND VSUBS\n", 1), "INV_2", PINS)
+    assert check_port_order(CDL, "INV_2", PINS + ["VSUBS"])
+
+
+def test_port_order_continuation_and_case():
+    text = ".subckt inv_2 A Y\n+ VPWR VGND m=1\n.ends\n"
+    assert subckt_ports(text, "INV_2") == PINS
+    assert check_port_order(text, "INV_2", PINS) == []
+
+
+def test_subckt_elements():
+    assert lvs.subckt_elements(CDL, "INV_2") == [CDL.splitlines()[2]]
+    assert lvs.subckt_elements(".SUBCKT TAP_1 VPWR VGND\n* none\n.ENDS TAP_1\n", "TAP_1") == []
+    assert lvs.subckt_elements(".SUBCKT TAP_1 VPWR VGND\n", "TAP_1") is None
+    assert lvs.subckt_elements(CDL, "TAP_1") is None
+
+
+# ---------------------------------------------------------------- split labels (.ext)
+
+def test_split_labels():
+    ext = ('port "Y" 2 121 85 155 731 li\n'
+           'node "Y" 1580 76.3 121 85 li 0 0\n'
+           'node "A" 2158 285.7 29 273 li 0 0\n'
+           'node "Y" 321 9.06 121 153 li 0 0\n'
+           'substrate "VGND" 0 0 0 -48 space 0 0\n'
+           'node "VGND" 1162 294.2 0 -48 m1 0 0\n')
+    assert lvs.split_labels(ext) == {"VGND": ["space", "m1"], "Y": ["li", "li"]}
+    assert lvs.split_labels('node "Y" 1 1 0 0 li\nsubstrate "VGND" 0 0 0 0 m1\n') == {}
+
+
+def test_lvs_result_verdict():
+    assert lvs.LvsResult("INV_2").ok
+    assert not lvs.LvsResult("INV_2", ["netgen JSON missing"]).ok
+
+
+# ---------------------------------------------------------------- Magic DRC count
+
+def magic_out(count="0", boxes=(), done=True):
+    lines = ["Loading DRC CIF style.", f"UVKEEP_DRC_COUNT {count}"]
+    lines += [f"UVKEEP_DRC_BOX {{{r}}} {b}" for r, b in boxes]
+    lines += ["UVKEEP_DONE"] if done else []
+    return "\n".join(lines) + "\n"
+
+
+BOX = ("Metal1 spacing < 0.14um (met1.2)", "0.200 0.000 0.240 1.000")
+
+
+def test_magic_count_zero_passes():
+    assert drc_magic.parse(magic_out("0")) == (0, [])
+
+
+def test_magic_count_one_fails():
+    count, boxes = drc_magic.parse(magic_out("1", [BOX]))
+    assert count == 1 and boxes == [(BOX[0], (0.2, 0.0, 0.24, 1.0))]
+    assert not DrcResult(drc_magic.DECK, "T", count, boxes).ok
+
+
+@pytest.mark.parametrize("text", [
+    magic_out("0").replace("UVKEEP_DRC_COUNT 0\n", ""),        # no count
+    magic_out(""),                                              # empty count
+    magic_out("abc"),                                           # garbled
+    magic_out("-1"),
+    magic_out("1.5"),
+    magic_out("0") + "UVKEEP_DRC_COUNT 0\n",                    # two counts
+    magic_out("0", done=False),                                 # crash before the end
+    magic_out("0", [BOX]),                                      # 0 with boxes
+    magic_out("2"),                                             # errors but no box
+    magic_out("1", [("met1.2", "0.2 0.0 zero 1.0")]),           # garbled box
+    "",
+])
+def test_magic_missing_or_garbled_fails(text):
+    with pytest.raises(CannotRun):
+        drc_magic.parse(text)
+
+
+# ---------------------------------------------------------------- KLayout report
+
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SKY130 DRC runset</description>
+ <original-file/>
+ <generator>drc: test</generator>
+ <top-cell>{top}</top-cell>
+ <tags>
+ </tags>
+ <categories>
+{categories} </categories>
+ <cells>
+  <cell>
+   <name>{top}</name>
+   <variant/>
+   <layout-name/>
+   <references>
+   </references>
+  </cell>
+ </cells>
+{items}</report-database>
+"""
+CATEGORY = """  <category>
+   <name>{name}</name>
+   <description>{name} : test rule</description>
+   <categories>
+   </categories>
+  </category>
+"""
+ITEM = """  <item>
+   <tags/>
+   <category>'{name}'</category>
+   <cell>{top}</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <comment/>
+   <image/>
+   <values>
+    <value>edge-pair: (0,0;0,1)|(0.1,1;0.1,0)</value>
+   </values>
+  </item>
+"""
+
+
+def lyrdb(tmp_path, n_items=0, top="TOP", report_top=None, categories=("m1.1", "m1.2"),
+          items_section=True):
+    cats = "".join(CATEGORY.format(name=c) for c in categories)
+    items = "".join(ITEM.format(name=categories[i % len(categories)], top=top)
+                    for i in range(n_items))
+    items = f" <items>\n{items} </items>\n" if items_section else ""
+    p = tmp_path / "r.lyrdb"
+    p.write_text(LYRDB.format(top=report_top or top, categories=cats, items=items))
+    return p
+
+
+def test_lyrdb_zero_items_passes(tmp_path):
+    count, items = drc_klayout.count_lyrdb(lyrdb(tmp_path, 0), "TOP")
+    assert count == 0 and items == []
+    assert DrcResult(drc_klayout.DECK, "TOP", count, items).ok
+
+
+def test_lyrdb_one_item_fails(tmp_path):
+    count, items = drc_klayout.count_lyrdb(lyrdb(tmp_path, 1), "TOP")
+    assert count == 1 and items[0][0] == "m1.1" and items[0][1] == (0.0, 0.0, 0.1, 1.0)
+    assert not DrcResult(drc_klayout.DECK, "TOP", count, items).ok
+
+
+def test_lyrdb_counts_every_item(tmp_path):
+    assert drc_klayout.count_lyrdb(lyrdb(tmp_path, 3), "TOP")[0] == 3
+
+
+def test_lyrdb_missing_fails(tmp_path):
+    with pytest.raises(CannotRun):
+        drc_klayout.count_lyrdb(tmp_path / "none.lyrdb", "TOP")
+
+
+@pytest.mark.parametrize("cut", [0.3, 0.6, 0.9])
+def test_lyrdb_truncated_fails(tmp_path, cut):
+    p = lyrdb(tmp_path, 1)
+    text = p.read_text()
+    p.write_text(text[:int(len(text) * cut)])
+    with pytest.raises(CannotRun):
+        drc_klayout.count_lyrdb(p, "TOP")
+
+
+def test_lyrdb_garbled_fails(tmp_path):
+    p = tmp_path / "r.lyrdb"
+    p.write_text("not a report\n")
+    with pytest.raises(CannotRun):
+        drc_klayout.count_lyrdb(p, "TOP")
+
+
+def test_lyrdb_without_items_section_fails(tmp_path):
+    with pytest.raises(CannotRun):
+        drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, items_section=False), "TOP")
+
+
+def test_lyrdb_without_categories_fails(tmp_path):
+    with pytest.raises(CannotRun):
+        drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, categories=()), "TOP")
+
+
+def test_lyrdb_other_top_cell_fails(tmp_path):
+    with pytest.raises(CannotRun):
+        drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, report_top="OTHER"), "TOP")
+
+
+def test_drc_result_without_count_fails():
+    assert not DrcResult("d", "T", None).ok
+    assert not DrcResult("d", "T", 0, error="crash").ok
+
+
+# ---------------------------------------------------------------- post-layout verdicts
+
+VDD = {"tt": 1.8, "ss": 1.6}
+EXPECTED = [{"Y": "1"}, {"Y": "0"}, {"Y": "0"}, {"Y": "1"}]
+
+
+def measured(overrides=None):
+    m = {c: {postlayout.meas_name(i, "Y"): (v if e["Y"] == "1" else 0.0)
+             for i, e in enumerate(EXPECTED)} for c, v in VDD.items()}
+    for (c, i), v in (overrides or {}).items():
+        m[c][postlayout.meas_name(i, "Y")] = v
+    return m
+
+
+def test_postlayout_all_samples_match():
+    assert postlayout.logic_verdict(EXPECTED, measured(), VDD, ["Y"]) == []
+
+
+@pytest.mark.parametrize("corner", list(VDD))
+@pytest.mark.parametrize("sample", [0, 1])
+def test_postlayout_one_wrong_sample_fails(corner, sample):
+    wrong = 0.0 if EXPECTED[sample]["Y"] == "1" else VDD[corner]
+    bad = postlayout.logic_verdict(EXPECTED, measured({(corner, sample): wrong}), VDD, ["Y"])
+    assert len(bad) == 1 and bad[0].startswith(corner), bad
+
+
+@pytest.mark.parametrize("corner", list(VDD))
+def test_postlayout_level_limit_high_side(corner):
+    v = VDD[corner]
+    assert postlayout.logic_verdict(EXPECTED, measured({(corner, 0): 0.91 * v}), VDD, ["Y"]) == []
+    bad = postlayout.logic_verdict(EXPECTED, measured({(corner, 0): 0.89 * v}), VDD, ["Y"])
+    assert len(bad) == 1 and "from its rail" in bad[0]
+
+
+@pytest.mark.parametrize("corner", list(VDD))
+def test_postlayout_level_limit_low_side(corner):
+    v = VDD[corner]
+    assert postlayout.logic_verdict(EXPECTED, measured({(corner, 1): 0.09 * v}), VDD, ["Y"]) == []
+    bad = postlayout.logic_verdict(EXPECTED, measured({(corner, 1): 0.11 * v}), VDD, ["Y"])
+    assert len(bad) == 1 and "from its rail" in bad[0]
+
+
+def test_postlayout_digitised_at_half_vdd():
+    # just above and just below VDD/2: wrong value on both sides of the threshold
+    assert postlayout.logic_verdict(EXPECTED, measured({("tt", 1): 0.91}), VDD, ["Y"])
+    assert postlayout.logic_verdict(EXPECTED, measured({("tt", 0): 0.89}), VDD, ["Y"])
+
+
+@pytest.mark.parametrize("corner", list(VDD))
+def test_postlayout_missing_measurement_fails(corner):
+    m = measured()
+    del m[corner][postlayout.meas_name(2, "Y")]
+    bad = postlayout.logic_verdict(EXPECTED, m, VDD, ["Y"])
+    assert len(bad) == 1 and "missing" in bad[0]
+
+
+@pytest.mark.parametrize("corner", list(VDD))
+def test_postlayout_missing_corner_fails(corner):
+    m = measured()
+    del m[corner]
+    assert postlayout.logic_verdict(EXPECTED, m, VDD, ["Y"])
+
+
+def test_postlayout_unknown_model_value_fails():
+    exp = [dict(e) for e in EXPECTED]
+    exp[2]["Y"] = "x"
+    assert postlayout.logic_verdict(exp, measured(), VDD, ["Y"])
+
+
+def test_postlayout_result_without_measurements_fails():
+    assert not postlayout.PostlayoutResult("INV_2", "logic", "t").ok
+
+
+@pytest.mark.parametrize("corner", list(VDD))
+def test_dc_one_corner_above_bound_fails(corner):
+    m = {c: {"i_vpwr": -1e-12, "i_vgnd": 1e-12} for c in VDD}
+    assert postlayout.dc_verdict(m, list(VDD)) == []
+    for name in ("i_vpwr", "i_vgnd"):
+        for sign in (1, -1):
+            mm = {c: dict(v) for c, v in m.items()}
+            mm[corner][name] = sign * 1.01e-9
+            bad = postlayout.dc_verdict(mm, list(VDD))
+            assert len(bad) == 1 and bad[0].startswith(corner), bad
+            mm[corner][name] = sign * 0.99e-9
+            assert postlayout.dc_verdict(mm, list(VDD)) == []
+
+
+def test_dc_missing_fails():
+    assert postlayout.dc_verdict({"tt": {"i_vpwr": 0.0}}, ["tt"])
+    assert postlayout.dc_verdict({"tt": {"i_vpwr": 0.0, "i_vgnd": 0.0}}, ["tt", "ss"])
+    assert postlayout.dc_verdict({"tt": {"i_vpwr": float("nan"), "i_vgnd": 0.0}}, ["tt"])
+
+
+# ---------------------------------------------------------------- worst / largest values
+
+def test_worst_rail_deviation_both_orders():
+    vdd = {"tt": 2.0}
+    a = {"tt": {"s0_y": 1.9, "s1_y": 0.02}}     # deviations 0.05 and 0.01
+    b = {"tt": {"s0_y": 0.02, "s1_y": 1.9}}
+    assert postlayout.worst_rail_deviation(a, vdd)["tt"] == pytest.approx(0.05)
+    assert postlayout.worst_rail_deviation(b, vdd)["tt"] == pytest.approx(0.05)
+
+
+def test_largest_current_both_orders():
+    a = {"tt": {"i_vpwr": -3e-10, "i_vgnd": 1e-12}, "ss": {"i_vpwr": 2e-10, "i_vgnd": 0.0}}
+    b = {"ss": {"i_vgnd": 1e-12, "i_vpwr": 2e-10}, "tt": {"i_vgnd": 0.0, "i_vpwr": -3e-10}}
+    assert postlayout.largest_current(a) == postlayout.largest_current(b) == pytest.approx(3e-10)
+
+
+# ---------------------------------------------------------------- benches
+
+def test_patterns_cover_every_input_combination():
+    from uvkeep.cells import Cell
+    c = Cell("X2", "x", ("A", "B", "Y", "VPWR", "VGND"),
+             {"A": "input", "B": "input", "Y": "output", "VPWR": "inout", "VGND": "inout"})
+    vecs = postlayout.patterns(c)
+    assert vecs[0] == {"A": 0, "B": 0}
+    assert {(v["A"], v["B"]) for v in vecs} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    # one input changes per step (a Gray walk), or none at the turn
+    assert all(sum(v[p] != w[p] for p in "AB") <= 1 for v, w in zip(vecs, vecs[1:]))
+
+
+def test_patterns_domino_precharge_then_evaluate():
+    from uvkeep.cells import Cell
+    c = Cell("D", "d", ("CLK", "A", "Z", "VPWR", "VGND"),
+             {"CLK": "input", "A": "input", "Z": "output", "VPWR": "inout", "VGND": "inout"})
+    vecs = postlayout.patterns(c)
+    assert [v["CLK"] for v in vecs] == [0, 1] * (len(vecs) // 2)
+    assert all(v["A"] == w["A"] for v, w in zip(vecs[::2], vecs[1::2]))
+
+
+def test_icarus_output_missing_sample_fails():
+    from uvkeep.cells import cell
+    c = cell("INV_2")
+    good = "UVKEEP_S 0 Y 1\nUVKEEP_S 1 Y 0\nUVKEEP_DONE\n"
+    assert postlayout.parse_icarus(good, c, 2) == [{"Y": "1"}, {"Y": "0"}]
+    with pytest.raises(CannotRun):
+        postlayout.parse_icarus("UVKEEP_S 0 Y 1\nUVKEEP_DONE\n", c, 2)
+    with pytest.raises(CannotRun):
+        postlayout.parse_icarus("UVKEEP_S 0 Y 1\nUVKEEP_S 1 Y 0\n", c, 2)
+
+
+def test_well_tie_only_rail_plus_own_well():
+    assert lvs.well_tie("VPWR", ["m1", "nw"])
+    assert lvs.well_tie("VGND", ["space", "m1"])
+    assert lvs.well_tie("VGND", ["m1", "pw"])
+    assert not lvs.well_tie("VPWR", ["m1", "pw"])          # the wrong well
+    assert not lvs.well_tie("VGND", ["m1", "nw"])
+    assert not lvs.well_tie("VPWR", ["m1", "li"])          # a cut in a signal layer
+    assert not lvs.well_tie("VPWR", ["m1", "nw", "m1"])    # a cut rail besides the well
+    assert not lvs.well_tie("Y", ["li", "li"])
+    assert not lvs.well_tie("A", ["m1", "nw"])

@@ -1,0 +1,104 @@
+# uvkeep
+
+uvkeep is a Python package that draws a small standard-cell library for asynchronous
+circuits on SkyWater SKY130 (the sky130A kit under `PDK_ROOT`) with laygo2 templates and
+grids, on the project's own 12-track template (4.08 um rows, a 0.46 um site), and writes
+the views of each cell. The library it is building toward serves precharge half-buffer
+(PCHB) pipelines: domino evaluate blocks with keepers, Muller C-elements and a mutex. Built
+so far are the cells INV_2, TAP_1 and FILL_1, with their CDL, GDS, LEF, Liberty at
+tt_025C_1v80 and ss_100C_1v60, and Verilog; their sign-off gates (DRC with Magic and with
+the kit's KLayout deck, LVS with netgen, the post-extraction check, LEF and Liberty
+consistency, the XOR against the kit's cells); and a block of 16 INV_2 stages placed and
+routed with TAP_1 and FILL_1. Everything the specification asks for that is not built yet
+is on the list of unmet figures: `uvkeep unmet` prints it.
+
+## Set-up on a fresh machine
+
+Two commands, from the top of the checkout:
+
+```
+make library    # creates .venv, installs uvkeep with laygo2 0.6.9 pinned, builds every cell and view
+make test       # runs the sign-off gates and the fault tests (builds the library first)
+```
+
+What they need:
+
+- Debian packages `python3` (3.11 or newer; Debian 13 has 3.13), `python3-venv`, `make` and
+  `ca-certificates` (`apt-get install python3 python3-venv make ca-certificates`). `make`
+  uses `python3` from `PATH`; `make PYTHON=/usr/bin/python3 library` picks another one.
+  The Python packages come from the registry into `.venv` (see `pyproject.toml`).
+- The EDA tools `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iverilog` and
+  `yosys` on `PATH`, and `PDK_ROOT` set to the folder that holds the sky130A kit, as on the
+  machine this project is developed on (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8,
+  ngspice 45, OpenROAD 26Q2, OpenSTA 3.1.0, Icarus Verilog 13, Yosys 0.69). Neither `make`
+  nor `.ci/run` installs them or the kit; `.ci/run` stops with a failure when one is missing.
+
+`.ci/run` does the same on a CI machine, with an empty `HOME` and Debian's
+`/usr/bin/python3`: it installs the Debian packages above, checks that the EDA tools and the
+kit are there, runs `make venv`, `make library` and then the tests of `make test` (without
+building the library a second time), prints the wall time of each stage and, at the end, the
+list of unmet figures, also when a stage failed. It fails when pytest runs no test, and stops
+with a failure after the specification's time limit (`ci.minutes_max`, 60 minutes).
+
+### Packages named by the specification
+
+The specification names one package, laygo2; the registry serves it, and laygo2 0.6.9 is
+pinned, so nothing stands in for it. laygo2 places the cells on the template's grids; the
+project writes the GDS itself with gdstk (`src/uvkeep/views/gds.py`), because laygo2's own
+GDS writer drops the mirroring of placed instances and puts labels on layer 0/0.
+`pyproject.toml` also installs gdstk for GDS and liberty-parser for Liberty.
+
+## Where the views are
+
+Committed views, rebuilt by `make library`:
+
+- `library/lef`: the LEF of the cells and the merged library LEF `uvkeep.lef`;
+- `library/lib`: one Liberty file per corner (tt_025C_1v80, ss_100C_1v60);
+- `library/verilog`: the Verilog models.
+
+GDS, extraction and routed output are written under `build/` and never committed.
+
+## Command line
+
+```
+uvkeep build                                 # build every cell and write every view (make library runs it)
+uvkeep drc FILE.gds --top CELL               # Magic full-style DRC and the kit's KLayout deck
+uvkeep lvs FILE.gds SCHEMATIC --cell CELL    # Magic extraction and netgen with the kit's set-up
+uvkeep kitcopy FILE.gds --top CELL           # KLayout XOR against every kit cell under PDK_ROOT
+uvkeep check-lef LEF [--gds FILE.gds]        # LEF against the layout and the regenerated LEF
+uvkeep check-liberty LIB --corner CORNER     # Liberty against regenerated and re-simulated figures
+uvkeep sta-read LIB                          # OpenSTA reads a Liberty file with no error or warning
+uvkeep postlayout CELL [--gds FILE.gds]      # the extracted netlist against the Verilog model
+uvkeep block [--stages N]                    # place, route and sign off the routed block
+uvkeep unmet                                 # print the list of unmet figures
+```
+
+Each gate exits non-zero on a failed verdict and also when it cannot run (a missing tool,
+file or report section counts as a failure).
+
+## Repository layout
+
+- `src/uvkeep/template.yaml`: the template file (cell height, tracks, site, rails, pin grid,
+  well and implant edges, devices, the design rules drawn to; lengths in nm). Every
+  generator reads it.
+- `src/uvkeep/tech`: the laygo2 technology.
+- `src/uvkeep/cells`: one generator per cell, and the cell manifest (`__init__.py`).
+- `src/uvkeep/cdl`: the CDL schematics, written as source.
+- `src/uvkeep/views`: the view writers (GDS, LEF, Liberty, Verilog).
+- `src/uvkeep/signoff`: the sign-off gates (DRC, LVS, post-extraction, kit-copy XOR, STA read).
+- `src/uvkeep/char`: the ngspice characterisation benches.
+- `src/uvkeep/block`: the routed-block flow (OpenROAD, Magic merge, DRC, LVS, OpenSTA).
+- `src/uvkeep/unmet.yaml`: the list of unmet figures; `src/uvkeep/unmet.py` reads and prints it.
+- `tests`: the tests; `tests/cases` holds inputs the project writes (fault patches among
+  them), `tests/fixtures` files taken from elsewhere.
+- `.ci/run`: the CI script.
+
+## Figures
+
+Each figure in these docs names the run that made it. There are no figures here yet.
+
+## Requirements
+
+The requirements are the uvkeep library specification and its values table (section 10),
+kept beside the checkout in `shared/spec/` (or set `UVKEEP_SPEC_DIR`). Project files cite
+it as "uvkeep library specification, section N".
