@@ -69,9 +69,18 @@ def tmp_tree(tmp_path):
 # whose id is in the `misses` group of the list of unmet figures is reported as a miss and
 # does not fail CI; a listed case that passes fails, so that the list is kept true.
 
+_MISSES = None
+
+
 def _listed_misses():
-    from uvkeep import unmet
-    return {m.test: m for m in unmet.misses()}
+    """Read once, from the project's own manifest (tests may point uvkeep.unmet at
+    deliberately garbled copies)."""
+    global _MISSES
+    if _MISSES is None:
+        from uvkeep import unmet
+        from uvkeep.template import PACKAGE_DIR
+        _MISSES = {m.test: m for m in unmet.misses(PACKAGE_DIR / "unmet.yaml")}
+    return _MISSES
 
 
 @pytest.hookimpl(hookwrapper=True)

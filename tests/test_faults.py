@@ -7,6 +7,8 @@ a limit must pass. The list is fixed: every fault runs on every CI run."""
 import pytest
 
 from conftest import patched_tree, run_cli, run_python
+from test_lef import _fault_lef, _only_pin_wrong
+from uvkeep.views import lef
 
 CTX = "from uvkeep import arrays; arrays.write_contexts('ctx')"
 
@@ -69,6 +71,16 @@ def test_lvs_width_past_tolerance(tmp_path):
         assert d.returncode == 0, f"{deck} DRC is not clean on the W fault:\n{d.stdout}{d.stderr}"
 
 
+def test_lvs_length_past_tolerance(tmp_path):
+    """Gates 5 nm long (3.3%): LVS alone catches it, DRC stays clean."""
+    tree = patched_tree(tmp_path, "lvs_length_past_tolerance")
+    r = _lvs(tree)
+    assert r.returncode == 1, f"LVS did not fail L past tolerance:\n{r.stdout}{r.stderr}"
+    for deck in ("magic", "klayout"):
+        d = _drc(tree, deck)
+        assert d.returncode == 0, f"{deck} DRC is not clean on the L fault:\n{d.stdout}{d.stderr}"
+
+
 def test_lvs_width_inside_tolerance(tmp_path):
     tree = patched_tree(tmp_path, "lvs_width_inside_tolerance")
     r = _lvs(tree)
@@ -82,3 +94,25 @@ def test_lvs_ports_swapped(tmp_path):
     r = _lvs(tree)
     assert r.returncode == 1, f"LVS did not fail swapped ports:\n{r.stdout}{r.stderr}"
     assert "differ from the declared order" in r.stdout, r.stdout
+
+
+def test_liberty_delay_halved(tmp_path):
+    """One INV_2 delay of the committed typical Liberty file halved in a copy: the
+    Liberty check (the product's, on the copy's file) must fail on that entry."""
+    tree = patched_tree(tmp_path, "liberty_delay_halved")
+    lib = tree / "library" / "lib" / "uvkeep__tt_025C_1v80.lib"
+    r = run_cli(["check-liberty", lib, "--corner", "tt_025C_1v80"])
+    assert r.returncode == 1, f"Liberty check did not fail a halved delay:\n{r.stdout}{r.stderr}"
+    assert "cell_rise" in r.stdout, r.stdout
+
+
+def test_lef_pin_moved(tmp_path):
+    """Section 4.8: INV_2's pin A moved one pin pitch, off its li1 shape (onto Y's)."""
+    tree, out, stdout = _fault_lef(tmp_path, "lef_pin_moved")
+    r = lef.check(out)
+    assert not r.ok and not r.geometry_ok and not r.text_ok, r.summary()
+    assert "off the layout's A shape" in r.summary()
+    _only_pin_wrong(r, "INV_2", "A")           # one pin of one cell wrong, the rest right
+    # The copy's own check regenerates the same wrong LEF (text equal) and still fails on
+    # the geometry term alone.
+    assert "SELFCHECK True False" in stdout, stdout

@@ -226,18 +226,6 @@ def _only_pin_wrong(res, cell, pin):
     assert all(p.startswith(f"{cell}: pin {pin} ") for p in geo), res.summary()
 
 
-def test_lef_pin_moved(tmp_path):
-    """Section 4.8: INV_2's pin A moved one pin pitch, off its li1 shape (onto Y's)."""
-    tree, out, stdout = _fault_lef(tmp_path, "lef_pin_moved")
-    r = lef.check(out)
-    assert not r.ok and not r.geometry_ok and not r.text_ok, r.summary()
-    assert "off the layout's A shape" in r.summary()
-    _only_pin_wrong(r, "INV_2", "A")           # one pin of one cell wrong, the rest right
-    # The copy's own check regenerates the same wrong LEF (text equal) and still fails on
-    # the geometry term alone.
-    assert "SELFCHECK True False" in stdout, stdout
-
-
 def test_lef_pin_moved_one_grid(tmp_path):
     """INV_2's pin Y moved by one manufacturing grid (5 nm): the check fails."""
     assert template()["manufacturing_grid_nm"] == 5

@@ -119,7 +119,7 @@ def test_built_cell_check_catches_a_listed_built_cell(tmp_path):
 
 
 # Every fault of section 4.8 is either listed unmet or caught by a named test (both for the
-# W-or-L bullet: W is planted, L is listed). Keys are the opening words of each bullet.
+# W-or-L bullet: both are planted). Keys are the opening words of each bullet.
 FAULTS = {
     "a spacing cut below its rule": {"tests": ["test_drc_spacing_cut_magic", "test_drc_spacing_cut_klayout"]},
     "the only contact of a node removed": {"tests": ["test_lvs_contact_removed"]},
@@ -129,8 +129,8 @@ FAULTS = {
     "a LEF pin moved off its shape": {"tests": ["test_lef_pin_moved"]},
     "a Liberty delay halved": {"tests": ["test_liberty_delay_halved"]},
     "one device's W or L just past the LVS tolerance": {
-        "tests": ["test_lvs_width_past_tolerance", "test_lvs_width_inside_tolerance"],
-        "unmet": "fault:lvs-length-past-tolerance"},
+        "tests": ["test_lvs_width_past_tolerance", "test_lvs_width_inside_tolerance",
+                  "test_lvs_length_past_tolerance"]},
     "two ports swapped in a CDL subcircuit line": {"tests": ["test_lvs_ports_swapped"]},
 }
 
