@@ -1,12 +1,14 @@
 # uvkeep: two commands do all set-up on a fresh machine.
 #   make library   builds every cell and writes every view (GDS and extraction under build/)
 #   make test      runs the sign-off gates and fault tests
+#   make views     rebuilds and rewrites the committed views in library/ (LEF, Liberty,
+#                  Verilog, reports); make library alone writes them under build/library/
 PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: venv library test unmet clean
+.PHONY: venv library views test unmet clean
 
 venv: $(VENV)/.installed
 
@@ -18,6 +20,9 @@ $(VENV)/.installed: pyproject.toml
 
 library: venv
 	$(BIN)/uvkeep build --jobs $(JOBS)
+
+views: venv
+	$(BIN)/uvkeep build --jobs $(JOBS) --commit-views
 
 test: library
 	$(BIN)/pytest -v -rA tests

@@ -293,7 +293,7 @@ def _netlist(tmp_path, ports):
 
 def test_port_order_is_checked(tmp_path):
     ngspice.check_ports(_netlist(tmp_path, "A Y VPWR VGND"), "INV_2", manifest_cell("INV_2").pins)
-    with pytest.raises(ngspice.NgspiceError, match="declared pin order"):
+    with pytest.raises(ngspice.NgspiceError, match="differ from the declared order"):
         ngspice.check_ports(_netlist(tmp_path, "Y A VPWR VGND"), "INV_2", manifest_cell("INV_2").pins)
 
 

@@ -61,24 +61,29 @@ def test_lvs_contact_removed(tmp_path):
     assert r.returncode == 1, f"LVS did not fail the removed contact:\n{r.stdout}{r.stderr}"
 
 
-def test_lvs_width_past_tolerance(tmp_path):
-    """nfet W 1.5% past the schematic: LVS alone catches it, DRC stays clean."""
-    tree = patched_tree(tmp_path, "lvs_width_past_tolerance")
+def _lvs_alone_catches(tmp_path, patch, what):
+    """LVS fails the patched layout while both DRC decks stay clean on it."""
+    tree = patched_tree(tmp_path, patch)
     r = _lvs(tree)
-    assert r.returncode == 1, f"LVS did not fail W past tolerance:\n{r.stdout}{r.stderr}"
+    assert r.returncode == 1, f"LVS did not fail {what}:\n{r.stdout}{r.stderr}"
     for deck in ("magic", "klayout"):
         d = _drc(tree, deck)
-        assert d.returncode == 0, f"{deck} DRC is not clean on the W fault:\n{d.stdout}{d.stderr}"
+        assert d.returncode == 0, f"{deck} DRC is not clean on {what}:\n{d.stdout}{d.stderr}"
+
+
+def test_lvs_width_past_tolerance(tmp_path):
+    """nfet W 1.5% over the schematic."""
+    _lvs_alone_catches(tmp_path, "lvs_width_past_tolerance", "W past tolerance")
+
+
+def test_lvs_width_below_tolerance(tmp_path):
+    """nfet W 1.5% under the schematic: the narrow side of the same limit."""
+    _lvs_alone_catches(tmp_path, "lvs_width_below_tolerance", "W below tolerance")
 
 
 def test_lvs_length_past_tolerance(tmp_path):
-    """Gates 5 nm long (3.3%): LVS alone catches it, DRC stays clean."""
-    tree = patched_tree(tmp_path, "lvs_length_past_tolerance")
-    r = _lvs(tree)
-    assert r.returncode == 1, f"LVS did not fail L past tolerance:\n{r.stdout}{r.stderr}"
-    for deck in ("magic", "klayout"):
-        d = _drc(tree, deck)
-        assert d.returncode == 0, f"{deck} DRC is not clean on the L fault:\n{d.stdout}{d.stderr}"
+    """Gates 5 nm long (3.3%)."""
+    _lvs_alone_catches(tmp_path, "lvs_length_past_tolerance", "L past tolerance")
 
 
 def test_lvs_width_inside_tolerance(tmp_path):

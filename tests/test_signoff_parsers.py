@@ -7,7 +7,7 @@ import json
 import pytest
 
 from uvkeep.signoff import CannotRun, DrcResult, drc_klayout, drc_magic, lvs, postlayout
-from uvkeep.signoff.extract import check_port_order, subckt_ports
+from uvkeep.spice import check_port_order, subckt_ports
 
 # ---------------------------------------------------------------- netgen
 

@@ -14,7 +14,7 @@ from uvkeep.cells import CELLS, cell
 from uvkeep.template import BUILD_DIR, LIBRARY_DIR, build_dir, values
 from uvkeep.views import gds
 
-VIEWS = ("lef", "lib", "verilog")
+VIEWS = ("lef", "lib", "verilog", "reports")
 
 
 def cell_gds_cell(name):
@@ -45,7 +45,7 @@ def regenerated_views_dir():
 def build_library(cells=None, jobs=2, commit_views=False):
     """Build every cell and view; returns {stage: seconds}."""
     from uvkeep import arrays
-    from uvkeep.views import lef, liberty, verilog
+    from uvkeep.views import lef, liberty, report, verilog
     if cells and set(cells) != set(CELLS):
         raise ValueError("the library is built whole: every view holds every cell")
     times = {}
@@ -73,6 +73,8 @@ def build_library(cells=None, jobs=2, commit_views=False):
         libs[corner] = stage(f"characterisation {corner}", char)
     typical = phase1_corners()[0]
     stage("verilog", lambda: verilog.write(libs[typical], out / "verilog" / "uvkeep.v"))
+    rep = stage("reports", lambda: report.write(libs, out / "reports" / "rise_fall.txt"))
+    print(rep.read_text(), end="")
     if commit_views:
         for v in VIEWS:
             for f in sorted((out / v).iterdir()):

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from uvkeep import cells as manifest
+from uvkeep.spice import subckt_ports as _ports
 from uvkeep.template import PACKAGE_DIR
 
 CDL_DIR = PACKAGE_DIR / "cdl"
@@ -78,10 +79,8 @@ def lvs_reference(spice_body, out, cells=None):
 
 
 def subckt_ports(spice, name):
-    """Ports of subcircuit `name` in a SPICE file (continuation lines joined)."""
-    text = Path(spice).read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        w = line.split()
-        if len(w) >= 2 and w[0].upper() == ".SUBCKT" and w[1] == name:
-            return w[2:]
-    raise ValueError(f"no subcircuit {name} in {spice}")
+    """Ports of subcircuit `name` in a SPICE file."""
+    ports = _ports(Path(spice).read_text(), name)
+    if ports is None:
+        raise ValueError(f"no subcircuit {name} in {spice}")
+    return ports

@@ -228,11 +228,12 @@ def run(cell_name, netlist_path, corner, workdir, points=DEFAULT_POINTS):
             e_sup = -vdd * _trapz(t, ipwr, t0, t_end) * 1e-9             # J (t in ns)
             p_leak = -vdd * float(np.interp(t_end, t, ipwr))
             e_int = e_sup - p_leak * (t_end - t0) * 1e-9 - 0.5 * cp["load_pf"] * 1e-12 * vdd ** 2
+            oname = "rise" if odir > 0 else "fall"
             if cp["key"] == "nominal":
                 q = _trapz(t, iin, t0, t0 + cp["ramp_ns"]) * 1e-9
                 result[f"{edge}_capacitance"] = float(abs(q) / vdd * 1e12)
+                result.setdefault("nominal", {})[f"cell_{oname}"] = float(to - ti)
                 continue
-            oname = "rise" if odir > 0 else "fall"
             tables[f"cell_{oname}"][cp["key"]] = float(to - ti)
             tables[f"{oname}_transition"][cp["key"]] = float(slew)
             tables[f"{oname}_power"][cp["key"]] = float(e_int * 1e12)

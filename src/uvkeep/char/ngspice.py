@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from uvkeep.spice import check_port_order
 from uvkeep.template import values
 
 SPICEINIT = "set num_threads=1\nset rndseed=1\n"
@@ -137,24 +138,8 @@ def run_pool(jobs, workers, workdir):
     return results
 
 
-def subckt_ports(netlist_path, name):
-    """Port list of `.subckt name` in a SPICE netlist (continuation lines joined)."""
-    text = Path(netlist_path).read_text()
-    lines = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    for ln in lines:
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
-            return [t for t in tok[2:] if "=" not in t]
-    raise NgspiceError(f"no .subckt {name} in {netlist_path}")
-
-
 def check_ports(netlist_path, name, pins):
-    ports = subckt_ports(netlist_path, name)
-    if [p.upper() for p in ports] != [p.upper() for p in pins]:
-        raise NgspiceError(f"{netlist_path}: .subckt {name} ports {' '.join(ports)} differ from "
-                           f"the declared pin order {' '.join(pins)}")
+    """Benches bind by port order: the netlist's .subckt line must list the declared pins."""
+    bad = check_port_order(Path(netlist_path).read_text(), name, pins)
+    if bad:
+        raise NgspiceError(f"{netlist_path}: {bad[0]}")

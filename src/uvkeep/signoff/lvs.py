@@ -18,7 +18,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from uvkeep.signoff import CannotRun, run_dir, run_tool
-from uvkeep.signoff.extract import check_port_order, declared_pins, extract
+from uvkeep.signoff.extract import declared_pins, extract
+from uvkeep.spice import check_port_order
 from uvkeep.template import pdk_dir
 
 TIMEOUT_S = 600        # fixed and generous: a cell takes well under a second

@@ -1,0 +1,42 @@
+"""The rise/fall report (values table static_cells: reported, not gated): the committed
+report is the one the committed Liberty files give, its figures agree with the independent
+bench at the nominal point, and arcs outside the target are named on either side."""
+
+import pytest
+
+from conftest import committed
+from uvkeep.build import phase1_corners
+from uvkeep.template import values
+from uvkeep.views import liberty, report
+
+
+def _libs():
+    return {c: committed("lib", f"uvkeep__{c}.lib") for c in phase1_corners()}
+
+
+def test_committed_report_is_the_liberty_files_report():
+    assert committed("reports", "rise_fall.txt").read_text() == report.text(_libs())
+
+
+@pytest.mark.parametrize("corner", phase1_corners())
+def test_report_against_independent_bench(corner):
+    """Rise and fall at the nominal point within the re-simulation limit (5% or 2 ps)."""
+    _, ind = liberty.reference(corner)
+    cons = values()["consistency"]
+    rows = report.ratios(committed("lib", f"uvkeep__{corner}.lib"))
+    assert rows
+    for cell, rel, pin, rise, fall, ratio in rows:
+        nom = ind[cell]["nominal"]
+        for got, ref in ((rise, nom["cell_rise"]), (fall, nom["cell_fall"])):
+            lim = max(cons["arc_resimulated_rel"] * ref, cons["arc_resimulated_abs_ps"] * 1e-3)
+            assert abs(got - ref) <= lim, (cell, corner, got, ref)
+        assert ratio == pytest.approx(nom["cell_rise"] / nom["cell_fall"], rel=0.1)
+
+
+def test_outside_names_each_side():
+    target = (0.85, 1.15)
+    rows = [("A", "a", "y", 1.0, 1.0, 1.0), ("B", "a", "y", 1.0, 1.0, 0.84),
+            ("C", "a", "y", 1.0, 1.0, 1.16), ("D", "a", "y", 1.0, 1.0, 0.85),
+            ("E", "a", "y", 1.0, 1.0, 1.15)]
+    assert [r[0] for r in report.outside(rows, target)] == ["B", "C"]
+    assert [r[0] for r in report.outside(list(reversed(rows)), target)] == ["C", "B"]

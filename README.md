@@ -46,17 +46,27 @@ The specification names one package, laygo2; the registry serves it, and laygo2 
 pinned, so nothing stands in for it. laygo2 places the cells on the template's grids; the
 project writes the GDS itself with gdstk (`src/uvkeep/views/gds.py`), because laygo2's own
 GDS writer drops the mirroring of placed instances and puts labels on layer 0/0.
-`pyproject.toml` also installs gdstk for GDS and liberty-parser for Liberty.
+`pyproject.toml` also installs gdstk for GDS, liberty-parser for Liberty and klayout (the
+`klayout.db` module) for the XOR against the kit's cells.
 
 ## Where the views are
 
-Committed views, rebuilt by `make library`:
+Committed views (rewritten only by `make views`; `make library` writes the same views,
+regenerated from source, under `build/library/`, and the tests compare the two):
 
-- `library/lef`: the LEF of the cells and the merged library LEF `uvkeep.lef`;
+- `library/lef`: the cell LEF `uvkeep.lef` (every cell) and the technology LEF fragment
+  `uvkeep_tech.lef` with the project's SITE, read after the kit's technology LEF;
 - `library/lib`: one Liberty file per corner (tt_025C_1v80, ss_100C_1v60);
-- `library/verilog`: the Verilog models.
+- `library/verilog`: the Verilog models, with `specify` delays read from the typical Liberty
+  file;
+- `library/reports`: short reports (`rise_fall.txt`: rise and fall delay of each static
+  cell's arcs at the nominal point, against the sizing target).
 
 GDS, extraction and routed output are written under `build/` and never committed.
+
+Rows of the routed block start and end wherever the placer puts a cell: every cell's nwell
+reaches 0.045 um past its side edges, so a logic cell at a row end still encloses its pdiff,
+and the tap cell `TAP_1` ties the nwell to VPWR and the substrate to VGND.
 
 ## Command line
 
@@ -95,7 +105,10 @@ file or report section counts as a failure).
 
 ## Figures
 
-Each figure in these docs names the run that made it. There are no figures here yet.
+Each figure in these docs names the run that made it. `library/reports/rise_fall.txt` was
+written by `make views` (the command `uvkeep build --commit-views`) on 2026-12-17 from the
+Magic RC extraction of INV_2: rise/fall ratio 1.104 at tt_025C_1v80 and 0.971 at
+ss_100C_1v60. `make library` writes it again under `build/library/reports/` on every run.
 
 ## Requirements
 
