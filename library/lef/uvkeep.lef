@@ -14,7 +14,7 @@ MACRO INV_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.365 0.405 1.695 ;
+        RECT 0.145 1.365 0.405 1.955 ;
     END
   END A
   PIN Y

@@ -73,9 +73,9 @@ library ("uvkeep__ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0058427469;
-      rise_capacitance : 0.0059502187;
-      fall_capacitance : 0.005735275;
+      capacitance : 0.0059112062;
+      rise_capacitance : 0.00601815;
+      fall_capacitance : 0.0058042625;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -92,42 +92,42 @@ library ("uvkeep__ss_100C_1v60") {
         cell_rise ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0225534, 0.0279746, 0.040703, 0.0702522, 0.143367, 0.313583", \
-                  "0.0338183, 0.0393886, 0.0521424, 0.0819164, 0.155259, 0.325603", \
-                  "0.0474599, 0.0572678, 0.0753644, 0.106307, 0.179689, 0.350153", \
-                  "0.0661972, 0.0845093, 0.118869, 0.174458, 0.262468, 0.432685", \
-                  "0.0780654, 0.1065, 0.162005, 0.255597, 0.404983, 0.619809", \
-                  "0.0767959, 0.115074, 0.191262, 0.324403, 0.545415, 0.865931");
+          values ("0.0226586, 0.0280867, 0.0408217, 0.0703766, 0.143495, 0.313713", \
+                  "0.0339473, 0.039497, 0.0522562, 0.0820391, 0.155388, 0.325736", \
+                  "0.0476661, 0.0574396, 0.0754998, 0.106424, 0.179814, 0.350283", \
+                  "0.066541, 0.0847963, 0.119088, 0.174618, 0.262586, 0.432809", \
+                  "0.0785596, 0.10692, 0.162333, 0.255835, 0.405149, 0.619929", \
+                  "0.0774359, 0.115622, 0.191695, 0.324724, 0.54564, 0.866087");
         }
         cell_fall ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0239605, 0.0294531, 0.0423544, 0.072297, 0.146388, 0.318875", \
-                  "0.0349511, 0.0405401, 0.053755, 0.0841594, 0.158596, 0.331261", \
-                  "0.0520239, 0.0610151, 0.0780989, 0.109088, 0.183819, 0.356736", \
-                  "0.0844205, 0.100738, 0.13193, 0.183999, 0.269366, 0.442248", \
-                  "0.127586, 0.153673, 0.204087, 0.289407, 0.429212, 0.636758", \
-                  "0.176935, 0.213346, 0.284406, 0.406289, 0.608971, 0.911145");
+          values ("0.0240773, 0.0295733, 0.0424812, 0.0724289, 0.146523, 0.319018", \
+                  "0.0350679, 0.0406549, 0.0538768, 0.0842902, 0.158733, 0.331402", \
+                  "0.0522071, 0.0611736, 0.0782288, 0.109211, 0.183952, 0.356874", \
+                  "0.0847198, 0.100991, 0.132129, 0.184151, 0.269488, 0.442379", \
+                  "0.128037, 0.154051, 0.204381, 0.289624, 0.429371, 0.636879", \
+                  "0.177546, 0.213859, 0.284801, 0.406579, 0.609177, 0.911296");
         }
         rise_transition ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0155427, 0.023085, 0.0419571, 0.0871571, 0.200042, 0.463433", \
-                  "0.0191245, 0.0249975, 0.0421748, 0.0871622, 0.200051, 0.463431", \
-                  "0.0336095, 0.0402923, 0.0531971, 0.0902341, 0.200051, 0.463431", \
-                  "0.066344, 0.078273, 0.100296, 0.137481, 0.22056, 0.463715", \
-                  "0.116505, 0.136669, 0.174635, 0.235416, 0.333221, 0.524118", \
-                  "0.182329, 0.210222, 0.265204, 0.356991, 0.500227, 0.712676");
+          values ("0.0156458, 0.0231875, 0.0420545, 0.0872563, 0.200142, 0.463532", \
+                  "0.0191713, 0.0250549, 0.0422616, 0.0872618, 0.200149, 0.46353", \
+                  "0.0337007, 0.0403628, 0.0532434, 0.0903072, 0.20015, 0.46353", \
+                  "0.0665278, 0.0784144, 0.100385, 0.137537, 0.220623, 0.463809", \
+                  "0.116823, 0.136926, 0.17481, 0.235519, 0.333279, 0.524178", \
+                  "0.182763, 0.210588, 0.265476, 0.357164, 0.500325, 0.71273");
         }
         fall_transition ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0139027, 0.0205137, 0.0371585, 0.0772123, 0.177407, 0.411252", \
-                  "0.0155338, 0.0211852, 0.0371829, 0.0772146, 0.177411, 0.411251", \
-                  "0.026553, 0.0324693, 0.044481, 0.0786531, 0.177411, 0.41125", \
-                  "0.0531772, 0.063493, 0.0830219, 0.116478, 0.191573, 0.411251", \
-                  "0.0980216, 0.114458, 0.145656, 0.19795, 0.285891, 0.456282", \
-                  "0.159863, 0.182874, 0.227056, 0.301528, 0.425007, 0.616296");
+          values ("0.0139953, 0.0206075, 0.0372492, 0.0773062, 0.1775, 0.411344", \
+                  "0.0155874, 0.0212592, 0.0372753, 0.0773067, 0.177504, 0.411343", \
+                  "0.0266405, 0.0325323, 0.0445351, 0.0787286, 0.177504, 0.411343", \
+                  "0.0533318, 0.0636121, 0.0831003, 0.116528, 0.191636, 0.411344", \
+                  "0.0982725, 0.114656, 0.145794, 0.198036, 0.285941, 0.45634", \
+                  "0.160214, 0.183158, 0.227259, 0.30166, 0.425084, 0.61634");
         }
       }
       internal_power () {
@@ -135,22 +135,22 @@ library ("uvkeep__ss_100C_1v60") {
         rise_power ("uvk_power_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0164047851, 0.0192172621, 0.0258636562, 0.0413767654, 0.0798535375, 0.169489472", \
-                  "0.0158528983, 0.0186182284, 0.0253558166, 0.0410607649, 0.0796994567, 0.1694190712", \
-                  "0.0158321425, 0.0184625456, 0.0250459189, 0.0407284433, 0.0794778552, 0.1693054696", \
-                  "0.0167729358, 0.0192201339, 0.0254812493, 0.040773238, 0.07929273, 0.1691294644", \
-                  "0.0197713241, 0.0219833222, 0.0278306776, 0.0425081063, 0.0802555983, 0.1695070527", \
-                  "0.0254124246, 0.0273527427, 0.0326992981, 0.0466266468, 0.0833227788, 0.1714094332");
+          values ("0.0165340653, 0.0193497421, 0.0259998163, 0.0415156455, 0.0799940175, 0.169630272", \
+                  "0.0159764133, 0.0187441484, 0.0254857366, 0.0411954849, 0.0798375367, 0.1695582712", \
+                  "0.0159523025, 0.0185841459, 0.0251707191, 0.0408578833, 0.0796125752, 0.1694430696", \
+                  "0.0168892558, 0.0193380539, 0.0256010893, 0.040896438, 0.07942089, 0.1692638644", \
+                  "0.0198831641, 0.0220972422, 0.0279471576, 0.0426273063, 0.0803783183, 0.1696350527", \
+                  "0.0255194646, 0.0274626627, 0.0328128981, 0.0467434468, 0.0834432588, 0.1715342332");
         }
         fall_power ("uvk_power_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("-0.0049387922, -0.0072353292, -0.0133714042, -0.0285653318, -0.0668791008, -0.1564451813", \
-                  "-0.0058670581, -0.0081278658, -0.0140611289, -0.0289783693, -0.0670928959, -0.1565585443", \
-                  "-0.0062375332, -0.0086263785, -0.0146569233, -0.0294822917, -0.06739135, -0.1567069184", \
-                  "-0.0058167186, -0.0084338651, -0.0148220594, -0.0299670666, -0.0678990165, -0.1570336568", \
-                  "-0.0033757564, -0.0063598629, -0.0133370332, -0.0291909044, -0.0677732702, -0.1571802146", \
-                  "0.0018693833, -0.0015503232, -0.0093456311, -0.0263226975, -0.0660850585, -0.1564092349");
+          values ("-0.0049631935, -0.007258504, -0.0133916296, -0.028583265, -0.0668958848, -0.1564611653", \
+                  "-0.0058990348, -0.0081575028, -0.0140870558, -0.0290000145, -0.0671116479, -0.1565757603", \
+                  "-0.0062740574, -0.0086610766, -0.0146884062, -0.0295087739, -0.06741303, -0.1567257024", \
+                  "-0.0058587506, -0.0084741211, -0.0148596434, -0.0300007306, -0.0679270005, -0.1570564088", \
+                  "-0.0034251804, -0.0064061349, -0.0133794652, -0.0292297044, -0.0678074942, -0.1572086306", \
+                  "0.0018125353, -0.0016031072, -0.0093931207, -0.0263652239, -0.0661232825, -0.1564425469");
         }
       }
     }

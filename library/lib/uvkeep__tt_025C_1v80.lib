@@ -73,9 +73,9 @@ library ("uvkeep__tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0056332972;
-      rise_capacitance : 0.005735;
-      fall_capacitance : 0.0055315944;
+      capacitance : 0.0057001389;
+      rise_capacitance : 0.0058020556;
+      fall_capacitance : 0.0055982222;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -92,42 +92,42 @@ library ("uvkeep__tt_025C_1v80") {
         cell_rise ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0166615, 0.0209345, 0.0309882, 0.0542118, 0.11149, 0.244715", \
-                  "0.0263514, 0.0318473, 0.042141, 0.0653893, 0.12286, 0.256231", \
-                  "0.0364023, 0.0453618, 0.0619147, 0.0890325, 0.146248, 0.279631", \
-                  "0.0526551, 0.0676021, 0.0966318, 0.145413, 0.224426, 0.358835", \
-                  "0.0725463, 0.093937, 0.136667, 0.212497, 0.340986, 0.532372", \
-                  "0.0939597, 0.121441, 0.177325, 0.278515, 0.457685, 0.734515");
+          values ("0.0167416, 0.0210184, 0.0310791, 0.0543094, 0.111592, 0.244818", \
+                  "0.0264708, 0.03195, 0.0422263, 0.0654813, 0.12296, 0.256335", \
+                  "0.0365778, 0.0455075, 0.0620288, 0.0891198, 0.146342, 0.279731", \
+                  "0.0529164, 0.0678248, 0.096807, 0.145543, 0.224523, 0.358928", \
+                  "0.0729009, 0.0942408, 0.13691, 0.212682, 0.34112, 0.53247", \
+                  "0.0944022, 0.121824, 0.177633, 0.278751, 0.45786, 0.734641");
         }
         cell_fall ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0156337, 0.0192767, 0.0278107, 0.0475488, 0.0963116, 0.209795", \
-                  "0.024192, 0.0290879, 0.0383659, 0.0583349, 0.107325, 0.220933", \
-                  "0.0326274, 0.0406027, 0.05567, 0.0807543, 0.129894, 0.243593", \
-                  "0.0435924, 0.0572449, 0.0835637, 0.128201, 0.201793, 0.319965", \
-                  "0.0496802, 0.0703462, 0.11059, 0.180278, 0.298251, 0.476946", \
-                  "0.0463425, 0.0739353, 0.128552, 0.224242, 0.389108, 0.644324");
+          values ("0.0157096, 0.0193547, 0.0278928, 0.0476347, 0.0963997, 0.209884", \
+                  "0.0242943, 0.0291797, 0.0384438, 0.0584184, 0.107412, 0.221023", \
+                  "0.0327793, 0.0407316, 0.0557739, 0.0808379, 0.129979, 0.243682", \
+                  "0.043829, 0.0574452, 0.0837202, 0.128321, 0.201884, 0.320049", \
+                  "0.0500247, 0.0706343, 0.110813, 0.180445, 0.298375, 0.47704", \
+                  "0.0467904, 0.0743143, 0.128846, 0.22446, 0.389266, 0.644441");
         }
         rise_transition ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0109677, 0.0168401, 0.0315901, 0.0669113, 0.155108, 0.360861", \
-                  "0.017346, 0.021149, 0.0330779, 0.0669228, 0.155111, 0.360863", \
-                  "0.0290695, 0.0353836, 0.0476076, 0.0737471, 0.155223, 0.360862", \
-                  "0.0554974, 0.0666645, 0.087744, 0.122409, 0.1869, 0.365589", \
-                  "0.100629, 0.116511, 0.149015, 0.205431, 0.29691, 0.448329", \
-                  "0.168662, 0.187718, 0.229109, 0.306415, 0.439112, 0.636193");
+          values ("0.0110414, 0.0169202, 0.031668, 0.066989, 0.155187, 0.36094", \
+                  "0.0173855, 0.0211862, 0.0331349, 0.067, 0.155189, 0.36094", \
+                  "0.0291623, 0.0354596, 0.0476567, 0.0738024, 0.155295, 0.36094", \
+                  "0.0556757, 0.0668083, 0.0878475, 0.122474, 0.186951, 0.365657", \
+                  "0.100874, 0.116724, 0.149182, 0.205542, 0.296977, 0.44838", \
+                  "0.168944, 0.187978, 0.229326, 0.306577, 0.439216, 0.636256");
         }
         fall_transition ("uvk_delay_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.00826578, 0.0125337, 0.0233093, 0.0492498, 0.114129, 0.265534", \
-                  "0.0127883, 0.0160936, 0.0246948, 0.049261, 0.114131, 0.265536", \
-                  "0.0222325, 0.0274791, 0.0374217, 0.0564943, 0.114613, 0.265535", \
-                  "0.0449932, 0.0538639, 0.0708727, 0.0995832, 0.148904, 0.273155", \
-                  "0.086953, 0.0997892, 0.125044, 0.169297, 0.244671, 0.362538", \
-                  "0.150983, 0.166906, 0.200045, 0.259462, 0.363778, 0.526823");
+          values ("0.00832117, 0.0125898, 0.0233721, 0.0493095, 0.114189, 0.265594", \
+                  "0.0128494, 0.0161241, 0.0247421, 0.0493212, 0.114191, 0.265595", \
+                  "0.0223134, 0.0275382, 0.0374636, 0.0565303, 0.114667, 0.265595", \
+                  "0.0451284, 0.0539726, 0.0709513, 0.0996312, 0.148936, 0.273203", \
+                  "0.0871462, 0.0999493, 0.125164, 0.169379, 0.244721, 0.362567", \
+                  "0.151214, 0.167112, 0.200207, 0.259577, 0.363853, 0.526868");
         }
       }
       internal_power () {
@@ -135,22 +135,22 @@ library ("uvkeep__tt_025C_1v80") {
         rise_power ("uvk_power_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("0.0190814597, 0.022699979, 0.0312341204, 0.0509804796, 0.0997469724, 0.2132207435", \
-                  "0.0186356171, 0.0220381699, 0.030486603, 0.0504091651, 0.0994319721, 0.2130713431", \
-                  "0.0191230125, 0.0223248534, 0.0304504531, 0.0501024485, 0.0991097714, 0.2128733424", \
-                  "0.0220309093, 0.0249119885, 0.0324824264, 0.0513415615, 0.0995345691, 0.2129003401", \
-                  "0.0299708842, 0.0323848633, 0.0391435013, 0.0568295763, 0.1034063639, 0.215108935", \
-                  "0.0441998755, 0.0461436947, 0.0519324927, 0.0681123277, 0.1126043553, 0.2217329264");
+          values ("0.019236439, 0.0228589184, 0.0313988212, 0.0511500405, 0.0999179724, 0.2133935435", \
+                  "0.0187837672, 0.022188604, 0.0306417621, 0.0505709851, 0.0995993721, 0.2132441431", \
+                  "0.0192671925, 0.0224710133, 0.0305996714, 0.0502568881, 0.0992717714, 0.2130407424", \
+                  "0.0221689693, 0.0250527485, 0.0326262464, 0.0514889815, 0.0996875691, 0.2130605401", \
+                  "0.0301004842, 0.0325187833, 0.0392824613, 0.0569726763, 0.1035539639, 0.215260135", \
+                  "0.0443219155, 0.0462705947, 0.0520655127, 0.0682520077, 0.1127501553, 0.2218823264");
         }
         fall_power ("uvk_power_x2") {
           index_1 ("0.01, 0.04, 0.1, 0.3, 0.75, 1.5");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
-          values ("-0.0066403927, -0.0095342704, -0.0172564365, -0.0364452717, -0.0849163604, -0.1982591715", \
-                  "-0.0076794035, -0.0106145398, -0.0181677608, -0.0370270862, -0.0852190674, -0.198415308", \
-                  "-0.0078661704, -0.0109933174, -0.0187736589, -0.0376411222, -0.0856237889, -0.198625359", \
-                  "-0.0060598394, -0.0097616618, -0.0182922307, -0.0378257011, -0.0860983169, -0.1989997526", \
-                  "0.0011225792, -0.003490333, -0.0137261428, -0.0352468905, -0.0850260704, -0.198729586", \
-                  "0.0149966508, 0.0096108924, -0.0023972946, -0.0271299929, -0.0804694054, -0.1963929204");
+          values ("-0.0066707064, -0.0095622436, -0.0172803415, -0.0364661324, -0.0849354216, -0.1982775315", \
+                  "-0.0077172867, -0.0106501584, -0.0181990948, -0.0370529915, -0.0852410092, -0.198435126", \
+                  "-0.0079101912, -0.011034845, -0.0188115561, -0.0376732031, -0.0856498351, -0.198647319", \
+                  "-0.0061163774, -0.0098128178, -0.0183376987, -0.0378662191, -0.0861323549, -0.1990272026", \
+                  "0.0010505792, -0.0035554534, -0.0137820598, -0.0352942845, -0.0850673264, -0.198764236", \
+                  "0.0149130768, 0.0095341764, -0.0024639846, -0.0271855589, -0.0805157824, -0.1964331504");
         }
       }
     }

@@ -16,7 +16,7 @@ module INV_2 (A, Y, VPWR, VGND);
 `endif
   // (rise, fall) from uvkeep__tt_025C_1v80 cell_rise / cell_fall at 0.04 ns, 0.01 pF
   specify
-    (A -=> Y) = (0.04602, 0.04169);
+    (A -=> Y) = (0.04610, 0.04177);
   endspecify
 endmodule
 `endcelldefine

@@ -32,13 +32,15 @@ def generate(w_n=W_N, w_p=W_P):
     p = tlib["pmos"].generate(name="MP", params={"nf": NF, "w": w_p, "gate_to": cy})
     dsn.place(inst=n, grid=pg, mn=[0, 0])
     dsn.place(inst=p, grid=pg, mn=[0, 0])
-    # Poly contact: licon clear of the cell edge by the npc margin, pad reaching pin x.
+    # Poly contact: licon clear of the cell edge by the npc margin; the pad covers two
+    # pin-grid points (x = offset_x, two rows), so the router has two ways in.
     edge = F["diff_edge_margin"] + tech.R["licon_npc_enclosure"] + tech.R["licon"] / 2
     g0 = g["gates"][0][0]
     pc = tlib["polycon"].generate(name="PC", params={
         "x0": min(g0, edge - tech.R["licon"] / 2 - tech.R["licon_poly_enclosure"]),
         "x1": g["gates"][-1][1], "cx": edge, "cy": cy,
-        "pad_x0": pins["offset_x"] - tech.R["li_width"] / 2})
+        "pad_x0": pins["offset_x"] - tech.R["li_width"] / 2,
+        "pad_y1": cy + pins["pitch_y"] + tech.R["li_width"] / 2})
     dsn.place(inst=pc, grid=pg, mn=[0, 0])
     # Output: the drain columns joined on the li1 track through x = Y's column.
     mx, my0 = rli.mn.bbox(n.pins["c1"].xy)[0]

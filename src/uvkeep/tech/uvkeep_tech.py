@@ -155,7 +155,7 @@ def _make_mos_template(kind):
 
 def _polycon_elements(p):
     """Poly strap from x0 to x1 with a licon centred at (cx, cy) and an li1 pad reaching
-    pad_x0..pad_x1 (so that the pad covers a pin-grid point)."""
+    pad_x0..pad_x1 and up to pad_y1 (so that the pad covers pin-grid points)."""
     lic = R["licon"]
     cx, cy = p["cx"], p["cy"]
     h = lic / 2
@@ -168,8 +168,9 @@ def _polycon_elements(p):
     li = R["li_licon_enclosure_one_side"]
     px0 = min(p.get("pad_x0", cx - h), cx - h)
     px1 = max(p.get("pad_x1", cx + h), cx + h)
-    el["pad"] = _rect("li1", px0, cy - h - li, px1, cy + h + li)
-    pins["pad"] = _pin("pad", "li1", px0, cy - h - li, px1, cy + h + li)
+    py1 = max(p.get("pad_y1", cy + h + li), cy + h + li)
+    el["pad"] = _rect("li1", px0, cy - h - li, px1, py1)
+    pins["pad"] = _pin("pad", "li1", px0, cy - h - li, px1, py1)
     return el, pins
 
 
