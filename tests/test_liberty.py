@@ -389,3 +389,131 @@ def test_opensta_missing_file_or_tool_fails(refs, tmp_path, monkeypatch):
     assert not sta.read_liberty(tmp_path / "absent.lib").ok
     monkeypatch.setenv("PATH", str(tmp_path))
     assert not sta.read_liberty(refs[CORNERS[0]][0]).ok
+
+
+def test_deviation_is_relative_to_the_larger_figure_either_order():
+    """The reported deviation divides by the larger of the two figures, whichever side holds it."""
+    assert liberty.Deviation("w", 1.0, 2.0, True).rel == pytest.approx(0.5)
+    assert liberty.Deviation("w", 2.0, 1.0, True).rel == pytest.approx(0.5)
+    assert liberty.Deviation("w", -2.0, -1.0, False).rel == pytest.approx(0.5)
+    assert liberty.Deviation("w", 0.0, 0.0, False).rel == 0.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_area_spans_every_boundary_piece(tmp_path, order):
+    """The area written to Liberty is the box from the least to the greatest corner of the
+    prBoundary shapes: two pieces that each hold one extreme, given in either order."""
+    import gdstk
+    from uvkeep.template import layer
+    ln, dt = layer("prbnd")
+    a = gdstk.rectangle((0, 0), (0.46, 4.08), layer=ln, datatype=dt)
+    b = gdstk.rectangle((0.46, 0), (1.38, 4.08), layer=ln, datatype=dt)
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    c = lib.new_cell("X")
+    c.add(*([a, b] if order == 0 else [b, a]))
+    c.add(gdstk.rectangle((-1, -1), (5, 9), layer=68, datatype=20))   # not the boundary
+    lib.write_gds(str(tmp_path / "x.gds"))
+    assert liberty.gds_area_um2(tmp_path / "x.gds", "X") == pytest.approx(1.38 * 4.08)
+
+
+def test_area_without_boundary_fails(tmp_path):
+    import gdstk
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    lib.new_cell("X").add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    lib.write_gds(str(tmp_path / "x.gds"))
+    with pytest.raises(ValueError, match="no prBoundary"):
+        liberty.gds_area_um2(tmp_path / "x.gds", "X")
+    with pytest.raises(KeyError):
+        liberty.gds_area_um2(tmp_path / "x.gds", "Y")
+
+
+# ---------------------------------------------------------------- verdict terms on small files
+# Liberty files of one INV_2 arc (2 x 2 tables) written here, and independent results made
+# up here: each term of check() and check_corners() alone, without a characterisation run.
+
+SMALL_RISE = [[0.02, 0.05], [0.03, 0.2]]
+SMALL_FALL = [[0.015, 0.04], [0.025, 0.18]]
+
+
+def small_lib(corner, rise=SMALL_RISE, fall=SMALL_FALL, extra_pin="", drop=""):
+    def tab(kind, v):
+        rows = ", ".join(f'"{", ".join(repr(x) for x in r)}"' for r in v)
+        return (f'        {kind} ("t") {{\n          index_1 ("0.01, 0.1");\n'
+                f'          index_2 ("0.001, 0.01");\n          values ({rows});\n        }}\n')
+    text = (f'library ("uvkeep__{corner}") {{\n  time_unit : "1ns";\n  cell ("INV_2") {{\n'
+            f'    area : 1.38;\n    pin ("A") {{\n      direction : input;\n'
+            f'      capacitance : 0.002;\n    }}\n{extra_pin}'
+            f'    pin ("Y") {{\n      direction : output;\n      function : "!A";\n'
+            f'      timing () {{\n        related_pin : "A";\n        timing_sense : negative_unate;\n'
+            + tab("cell_rise", rise) + tab("cell_fall", fall) +
+            '      }\n    }\n  }\n}\n')
+    return text.replace(drop, "") if drop else text
+
+
+def small_ind(corner, rise=SMALL_RISE, fall=SMALL_FALL):
+    pts = [(0, 0), (1, 1)]
+    return {"INV_2": {"cell": "INV_2", "corner": corner, "pin": "Y", "related_pin": "A",
+                      "tables": {"cell_rise": {p: rise[p[0]][p[1]] for p in pts},
+                                 "cell_fall": {p: fall[p[0]][p[1]] for p in pts}}}}
+
+
+def small_check(tmp_path, corner, committed, regenerated=None, ind=None):
+    c = write_copy(tmp_path, f"com_{corner}.lib", committed)
+    g = write_copy(tmp_path, f"reg_{corner}.lib", regenerated if regenerated is not None else committed)
+    return liberty.check(c, corner, regenerated=g, independent=ind if ind is not None else small_ind(corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_small_files_pass(tmp_path, corner):
+    """The control of the cases below: equal files and exact re-simulated points pass."""
+    r = small_check(tmp_path, corner, small_lib(corner))
+    assert r.ok, r.summary()
+    assert r.compared > 0 and r.resimulated == 4
+
+
+@pytest.mark.parametrize("bad", [0, 1])
+def test_resim_term_one_corner_fails_each_way(tmp_path, bad):
+    """Both files of one corner agree with each other but sit 5.1% off the independent
+    figure at one point (the relative term governs: 0.2 ns * 5% is 10 ps); the other corner
+    is exact. Only the bad corner fails, and the whole fails."""
+    paths, regs, inds = {}, {}, {}
+    for k, c in enumerate(CORNERS):
+        rise = [list(r) for r in SMALL_RISE]
+        if k == bad:
+            rise[1][1] *= 1.051
+        paths[c] = write_copy(tmp_path, f"com_{c}.lib", small_lib(c, rise=rise))
+        regs[c] = paths[c]
+        inds[c] = small_ind(c)
+    r = liberty.check_corners(paths, regenerated=regs, independent=inds)
+    assert not r.ok
+    assert [x.ok for x in r.results] == [k != bad for k in range(len(CORNERS))], r.summary()
+    assert any("re-simulated" in f for f in r.results[bad].failures), r.summary()
+
+
+def test_no_corner_fails():
+    assert not liberty.check_corners({}).ok
+    assert "FAIL" in liberty.check_corners({}).summary()
+
+
+def test_unknown_corner_fails(tmp_path):
+    corner = "xx_000C_0v00"
+    r = small_check(tmp_path, corner, small_lib(corner))
+    assert not r.ok and "cannot run" in r.summary(), r.summary()
+
+
+@pytest.mark.parametrize("edit", ["attribute_removed", "attribute_added", "entry_removed",
+                                  "group_added", "word_changed"])
+@pytest.mark.parametrize("side", ["committed", "regenerated"])
+def test_structure_differences_fail(tmp_path, edit, side):
+    """A file that lacks or adds an attribute, a table entry or a group, or changes a word,
+    fails against the other whichever of the two carries the change."""
+    c = CORNERS[0]
+    good = small_lib(c)
+    bad = {"attribute_removed": small_lib(c, drop='      function : "!A";\n'),
+           "attribute_added": good.replace("    area : 1.38;\n", "    area : 1.38;\n    dont_use : true;\n"),
+           "entry_removed": good.replace('"0.02, 0.05"', '"0.02"'),
+           "group_added": small_lib(c, extra_pin='    pin ("B") {\n      direction : input;\n    }\n'),
+           "word_changed": good.replace("direction : input", "direction : inout")}[edit]
+    r = small_check(tmp_path, c, bad, good) if side == "committed" else small_check(tmp_path, c, good, bad)
+    assert not r.ok, r.summary()
+    assert any("regenerated" in f and not f.startswith("cannot run") for f in r.failures), r.summary()

@@ -14,7 +14,7 @@ from uvkeep.cells import CELLS, cell
 from uvkeep.template import BUILD_DIR, LIBRARY_DIR, build_dir, values
 from uvkeep.views import gds
 
-VIEWS = ("lef", "lib", "verilog", "reports")
+VIEWS = ("lef", "lib", "verilog", "reports", "datasheets")
 
 
 def cell_gds_cell(name):
@@ -45,7 +45,7 @@ def regenerated_views_dir():
 def build_library(cells=None, jobs=2, commit_views=False):
     """Build every cell and view; returns {stage: seconds}."""
     from uvkeep import arrays
-    from uvkeep.views import lef, liberty, report, verilog
+    from uvkeep.views import datasheet, lef, liberty, report, verilog
     if cells and set(cells) != set(CELLS):
         raise ValueError("the library is built whole: every view holds every cell")
     times = {}
@@ -75,6 +75,8 @@ def build_library(cells=None, jobs=2, commit_views=False):
     stage("verilog", lambda: verilog.write(libs[typical], out / "verilog" / "uvkeep.v"))
     rep = stage("reports", lambda: report.write(libs, out / "reports" / "rise_fall.txt"))
     print(rep.read_text(), end="")
+    stage("datasheets", lambda: [datasheet.write(n, libs, cell_gds_cell(n), out / "datasheets")
+                                 for n in CELLS])
     if commit_views:
         for v in VIEWS:
             for f in sorted((out / v).iterdir()):

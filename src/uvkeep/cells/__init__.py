@@ -18,6 +18,8 @@ class Cell:
     function: dict = field(default_factory=dict)   # output pin -> Liberty function
     drive: int = 1
     kind: str = "logic"            # logic, tap, fill
+    title: str = ""                # one line for the datasheet
+    kit_equivalent: str = ""       # the kit's nearest cell, compared in the datasheet
 
     @property
     def inputs(self):
@@ -41,9 +43,14 @@ CELLS = {
     c.name: c
     for c in [
         Cell("INV_2", "inv_2", ("A", "Y", "VPWR", "VGND"),
-             {"A": "input", "Y": "output", **_SUPPLY}, {"Y": "!A"}, drive=2),
-        Cell("TAP_1", "tap_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="tap"),
-        Cell("FILL_1", "fill_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="fill"),
+             {"A": "input", "Y": "output", **_SUPPLY}, {"Y": "!A"}, drive=2,
+             title="inverter, drive 2", kit_equivalent="sky130_fd_sc_hd__inv_2"),
+        Cell("TAP_1", "tap_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="tap",
+             title="well tap: nwell tied to VPWR, substrate tied to VGND; no devices",
+             kit_equivalent="sky130_fd_sc_hd__tapvpwrvgnd_1"),
+        Cell("FILL_1", "fill_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="fill",
+             title="filler of one site: rails, wells and implants only",
+             kit_equivalent="sky130_fd_sc_hd__fill_1"),
     ]
 }
 

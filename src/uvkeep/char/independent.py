@@ -232,7 +232,10 @@ def run(cell_name, netlist_path, corner, workdir, points=DEFAULT_POINTS):
             if cp["key"] == "nominal":
                 q = _trapz(t, iin, t0, t0 + cp["ramp_ns"]) * 1e-9
                 result[f"{edge}_capacitance"] = float(abs(q) / vdd * 1e12)
-                result.setdefault("nominal", {})[f"cell_{oname}"] = float(to - ti)
+                nominal = result.setdefault("nominal", {})
+                nominal[f"cell_{oname}"] = float(to - ti)
+                nominal[f"{oname}_transition"] = float(slew)
+                nominal[f"{oname}_power"] = float(e_int * 1e12)
                 continue
             tables[f"cell_{oname}"][cp["key"]] = float(to - ti)
             tables[f"{oname}_transition"][cp["key"]] = float(slew)

@@ -60,7 +60,11 @@ regenerated from source, under `build/library/`, and the tests compare the two):
 - `library/verilog`: the Verilog models, with `specify` delays read from the typical Liberty
   file;
 - `library/reports`: short reports (`rise_fall.txt`: rise and fall delay of each static
-  cell's arcs at the nominal point, against the sizing target).
+  cell's arcs at the nominal point, against the sizing target);
+- `library/datasheets`: a one-page datasheet per cell (`CELL.md`, with the layout picture
+  `CELL.svg`): function, pins, area, devices, delay, transition, energy and leakage at the
+  nominal point at each corner, each beside the kit's nearest equivalent (the kit's own
+  figures, read from its Liberty file, LEF and SPICE netlist under `PDK_ROOT`).
 
 GDS, extraction and routed output are written under `build/` and never committed.
 
@@ -108,7 +112,10 @@ file or report section counts as a failure).
 Each figure in these docs names the run that made it. `library/reports/rise_fall.txt` was
 written by `make views` (the command `uvkeep build --commit-views`) on 2026-12-17 from the
 Magic RC extraction of INV_2: rise/fall ratio 1.104 at tt_025C_1v80 and 0.971 at
-ss_100C_1v60. `make library` writes it again under `build/library/reports/` on every run.
+ss_100C_1v60. The datasheets in `library/datasheets` were written by the same run; INV_2's
+shows it 1.5 times the kit inverter's area (4.08 um rows against 2.72 um), faster on the
+rising edge, and with more leakage, since the specification (section 2.2) gives logic cells
+sky130_fd_pr__pfet_01v8 where the kit's inverter uses the hvt pfet. `make library` writes it again under `build/library/reports/` on every run.
 
 ## Requirements
 
