@@ -161,3 +161,73 @@ def test_missing_top_cell_fails(tmp_path):
     write(tmp_path / "kit" / "k.gds", "KITCELL", SHAPE)
     r = kitcopy.run(gds, "nokit_cell", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
     assert not r.ok and r.error, r.summary()
+
+
+# ---------------------------------------------------------------- each orientation, each input
+
+def mirror_x(rects, height=4080):
+    return [((x0, height - y1, x1, height - y0), l) for (x0, y0, x1, y1), l in rects]
+
+
+@pytest.mark.parametrize("orient,shape", [("MX", lambda s: mirror_x(s)),
+                                          ("R180", lambda s: mirror_x(mirror_y(s)))])
+def test_mirrored_about_x_and_rotated_copies_flagged(tmp_path, orient, shape):
+    r = scan(tmp_path, shape(SHAPE), SHAPE)
+    assert not r.ok and r.fraction == 0.0 and r.closest[2] == orient, r.summary()
+    assert unmirrored_fraction(tmp_path, SHAPE, shape(SHAPE)) > 3 * F
+
+
+def test_missing_gds_fails(tmp_path):
+    write(tmp_path / "kit" / "k.gds", "KITCELL", SHAPE)
+    r = kitcopy.run(tmp_path / "absent.gds", "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+    assert not r.ok and r.error and "not found" in r.error, r.summary()
+
+
+def test_cell_empty_on_the_four_layers_fails(tmp_path):
+    # a cell with shapes on nwell only: nothing to compare is no pass
+    r = scan(tmp_path, [((0, 0, 1000, 1000), (64, 20))], SHAPE)
+    assert not r.ok and r.error, r.summary()
+
+
+# ---------------------------------------------------------------- the greatest bounds first
+
+@pytest.mark.parametrize("copy_at", ["first", "last"])
+def test_copy_among_many_kit_cells_flagged(tmp_path, copy_at):
+    """More kit cells than the scan measures exactly (EXACT_AREAS) or XORs (ALWAYS_COMPARE):
+    the copy has the greatest area bound and must be taken first, wherever it sits in the
+    kit file; the others, 0.2 to 0.7 away, are ruled out by their bounds."""
+    n = kitcopy.EXACT_AREAS + 5
+    lib = gdstk.Library("k", unit=1e-6, precision=1e-9)
+    cells = [(f"D{k:02d}", 300 + 500 * k // n) for k in range(n)]
+    cells = [("COPY", 1000)] + cells if copy_at == "first" else cells + [("COPY", 1000)]
+    for name, w in cells:
+        lib.new_cell(name).add(gdstk.rectangle((0, 0), (w / 1000, 1), layer=68, datatype=20))
+    (tmp_path / "kit").mkdir()
+    lib.write_gds(str(tmp_path / "kit" / "k.gds"))
+    gds = write(tmp_path / "MINE.gds", "MINE", box(1000))
+    r = kitcopy.run(gds, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
+    assert r.n_cells == n + 1 and r.n_xor < r.n_cells, r.summary()
+    assert not r.ok and r.closest[1] == "COPY" and r.fraction == 0.0, r.summary()
+    assert {x[2] for x in r.flagged} == {"COPY"}, r.summary()
+
+
+@pytest.mark.parametrize("own,child", [(300_000, 100_000), (100_000, 300_000)],
+                         ids=["own_larger", "child_larger"])
+def test_area_bounds_of_a_hierarchy(own, child):
+    """Per layer, the upper bound sums every shape over the instances and the lower bound is
+    the greatest single part (own shapes or one child), whichever of the two is larger."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    li = ly.layer(*MET1)
+    c = ly.create_cell("CHILD")
+    c.shapes(li).insert(db.Box(0, 0, child // 1000, 1000))
+    p = ly.create_cell("PARENT")
+    p.shapes(li).insert(db.Box(0, 0, own // 1000, 1000))
+    p.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(0, 5000)), db.Vector(0, 2000),
+                              db.Vector(0, 0), 2, 1))          # two children, apart
+    hi, lo = kitcopy._area_bounds(ly)[p.cell_index()]
+    k = list(kitcopy.LAYERS).index("met1")
+    assert hi[k] == pytest.approx(own + 2 * child)
+    assert lo[k] == pytest.approx(max(own, child))
+    assert [hi[j] for j in range(4) if j != k] == [0, 0, 0]

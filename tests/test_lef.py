@@ -299,3 +299,138 @@ def test_regeneration_failure_fails(tmp_path):
     lib.write_gds(str(g))
     r = lef.check(lef.CELL_LEF, gds=g)
     assert not r.ok and "cannot regenerate" in r.summary()
+
+
+# ----------------------------------------------------------------------------- extremes
+
+@pytest.mark.parametrize("longer", ["committed", "regenerated"])
+def test_first_difference_where_one_text_ends(longer):
+    """One text is the other plus lines: the first difference is the first line past the
+    shorter one, on either side."""
+    short, long_ = "A ;\nB ;\n", "A ;\nB ;\nC ;\nD ;\n"
+    a, b = (long_, short) if longer == "committed" else (short, long_)
+    d = lef.first_difference(a, b)
+    want = "committed 'C ;', regenerated '<end>'" if longer == "committed" else \
+        "committed '<end>', regenerated 'C ;'"
+    assert d == f"line 3: {want}", d
+
+
+# A square ring cut open by a vertical slit from its bottom edge to its hole: the slabs
+# crossing the slit meet it twice, and the two intervals on either side must join.
+SLIT = [(0, 0), (250, 0), (250, 100), (100, 100), (100, 400), (400, 400), (400, 100),
+        (250, 100), (250, 0), (500, 0), (500, 500), (0, 500)]
+
+
+@pytest.mark.parametrize("points", [SLIT, SLIT[::-1]], ids=["ccw", "cw"])
+def test_rectangles_join_across_a_slit(points):
+    rs = lef.rectangles(gdstk.Polygon(points))
+    assert sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in rs) == 500 * 500 - 300 * 300
+    assert (0, 0, 500, 100) in rs, rs
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["ccw", "cw"])
+def test_size_from_boundary_points_either_order(reverse):
+    c = gdstk.Cell("FILL_1")
+    _frame(c, 460)
+    c.remove(*[p for p in c.polygons if (p.layer, p.datatype) == layer("prbnd")])
+    pts = [(0, 0), (0.46, 0), (0.46, 4.08), (0, 4.08)]
+    ln, dt = layer("prbnd")
+    c.add(gdstk.Polygon(pts[::-1] if reverse else pts, layer=ln, datatype=dt))
+    assert "  SIZE 0.46 BY 4.08 ;" in _macro(lef.text([c]), "FILL_1")
+
+
+# ----------------------------------------------------------------------------- check terms
+
+def _drawn_lays(tmp_path):
+    return lef.layouts([_gds(tmp_path / "d.gds", drawn())])
+
+
+def _edit_macro(text, name, fn):
+    m = re.search(rf"^MACRO {name}\n.*?^END {name}$", text, re.M | re.S)
+    return text[:m.start()] + fn(m.group(0)) + text[m.end():]
+
+
+@pytest.mark.parametrize("cell", ["INV_2", "TAP_1"])
+@pytest.mark.parametrize("dw", [-5, +5])
+def test_size_one_grid_off_fails_that_cell_alone(tmp_path, cell, dw):
+    """SIZE one manufacturing grid narrower or wider than the boundary, in one cell while
+    the others are right: only that cell is named."""
+    lays = _drawn_lays(tmp_path)
+    w = {"INV_2": 920, "TAP_1": 460}[cell]
+    t = _edit_macro(lef.text(drawn()), cell, lambda m: m.replace(
+        f"SIZE {lef._um(w)} BY", f"SIZE {lef._um(w + dw)} BY"))
+    probs = lef.geometry_problems(lef.parse(t), lays)
+    assert len(probs) == 1 and probs[0].startswith(f"{cell}: SIZE"), probs
+
+
+@pytest.mark.parametrize("inset", [5, 80])
+def test_pin_rect_inside_its_shape_passes_geometry(tmp_path, inset):
+    """Just inside: a LEF pin rectangle shrunk into the layout's shape lies on it."""
+    lays = _drawn_lays(tmp_path)
+    t = lef.text(drawn()).replace(
+        "RECT 0.145 1.02 0.315 2.72 ;",
+        f"RECT {lef._um(145 + inset)} {lef._um(1020 + inset)} "
+        f"{lef._um(315 - inset)} {lef._um(2720 - inset)} ;")
+    assert t != lef.text(drawn())
+    assert lef.geometry_problems(lef.parse(t), lays) == []
+
+
+@pytest.mark.parametrize("edge", ["x0", "y0", "x1", "y1"])
+def test_pin_rect_one_grid_past_each_edge_fails(tmp_path, edge):
+    """Just past: pin A's rectangle grown by one grid on one edge at a time."""
+    lays = _drawn_lays(tmp_path)
+    r = [145, 1020, 315, 2720]
+    k = ["x0", "y0", "x1", "y1"].index(edge)
+    r[k] += -5 if k < 2 else 5
+    t = lef.text(drawn()).replace("RECT 0.145 1.02 0.315 2.72 ;",
+                                  "RECT " + " ".join(lef._um(v) for v in r) + " ;")
+    probs = lef.geometry_problems(lef.parse(t), lays)
+    assert len(probs) == 1 and probs[0].startswith("INV_2: pin A li1 RECT"), probs
+
+
+def test_pin_on_a_layer_the_layout_pin_lacks_fails(tmp_path):
+    lays = _drawn_lays(tmp_path)
+    t = _edit_macro(lef.text(drawn()), "INV_2", lambda m: m.replace(
+        "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;",
+        "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER met1 ;"))
+    probs = lef.geometry_problems(lef.parse(t), lays)
+    assert probs and all("pin A on met1" in p for p in probs), probs
+
+
+def test_lef_pin_not_in_layout_fails(tmp_path):
+    lays = _drawn_lays(tmp_path)
+    t = _edit_macro(lef.text(drawn()), "INV_2", lambda m: m.replace("  PIN A\n", "  PIN B\n")
+                    .replace("  END A\n", "  END B\n"))
+    probs = lef.geometry_problems(lef.parse(t), lays)
+    assert "INV_2: LEF pin B is not a pin of the layout" in probs, probs
+    assert "INV_2: layout pin A has no LEF PIN" in probs, probs
+
+
+def test_macro_without_layout_fails(tmp_path):
+    lays = [x for x in _drawn_lays(tmp_path) if x.name != "TAP_1"]
+    probs = lef.geometry_problems(lef.parse(lef.text(drawn())), lays)
+    assert probs == ["TAP_1: MACRO has no layout"], probs
+
+
+@pytest.mark.parametrize("dw", [-5, +5])
+@pytest.mark.parametrize("what", ["width", "height"])
+def test_tech_site_one_grid_off_fails(tmp_path, what, dw):
+    site = template()["frame"]["site"]
+    w, h = site["width"], site["height"]
+    new = (w + dw, h) if what == "width" else (w, h + dw)
+    t = lef.tech_text().replace(f"SIZE {lef._um(w)} BY {lef._um(h)} ;",
+                                f"SIZE {lef._um(new[0])} BY {lef._um(new[1])} ;")
+    assert t != lef.tech_text()
+    p = tmp_path / "tech.lef"
+    p.write_text(t)
+    r = lef.check(p)
+    assert not r.ok and not r.text_ok, r.summary()
+
+
+@pytest.mark.parametrize("garble", ["truncated", "no_size", "empty"])
+def test_tech_lef_removed_or_garbled_fails(tmp_path, garble):
+    t = lef.tech_text()
+    g = {"truncated": t[: len(t) // 2], "no_size": re.sub(r"  SIZE .*\n", "", t), "empty": ""}[garble]
+    p = tmp_path / "tech.lef"
+    p.write_text(g)
+    assert not lef.check(p).ok

@@ -221,13 +221,13 @@ def openroad_env(run_dir, cell_lef, site_lef, verilog, top):
         "UVK_TAP_DIST": TAP_DISTANCE_UM,
         "UVK_PIN_PITCH_X": f["pins"]["pitch_x"] * template()["dbu_nm"] / 1000,
         "UVK_PIN_OFFSET_X": f["pins"]["offset_x"] * template()["dbu_nm"] / 1000,
+        # Placement and routing are timed at the typical corner.
+        "UVK_LIB": corner_plan()[0]["lib"],
     }
 
 
 # OpenROAD warnings that the flow expects, each with its reason; any other warning fails.
 KNOWN_WARNINGS = {
-    "ORD-2011": "OpenROAD runs without Liberty: timing is OpenSTA's, after routing",
-    "GRT-0300": "no timing in OpenROAD (as above), so no critical-net weighting",
     "DRT-0349": "the kit's technology LEF has LEF58_ENCLOSURE rules without cut class",
 }
 

@@ -3,6 +3,7 @@
 # the run folder; inputs come from the environment (set by uvkeep.block.flow):
 #   UVK_TECH_LEF  the kit's technology LEF     UVK_SITE_LEF  the project's SITE fragment
 #   UVK_CELL_LEF  the project's cell LEF       UVK_NETLIST   gate-level Verilog, UVK_TOP
+#   UVK_LIB       the typical-corner Liberty file
 #   UVK_SITE, UVK_TAP, UVK_FILL                site and row-cell names
 #   UVK_RAIL_WIDTH  followpins width (um), the cells' rail width
 #   UVK_TRACK_PITCH li1/met1 y pitch (um)      UVK_TAP_DIST tap column distance (um)
@@ -29,6 +30,7 @@ set_thread_count 1
 read_lef [env_or_die UVK_TECH_LEF]
 read_lef [env_or_die UVK_SITE_LEF]
 read_lef [env_or_die UVK_CELL_LEF]
+read_liberty [env_or_die UVK_LIB]
 read_verilog [env_or_die UVK_NETLIST]
 link_design [env_or_die UVK_TOP]
 stage read
