@@ -266,7 +266,7 @@ def test_block_verdict_terms(block):
 # ----------------------------------------------------------------------------- OpenROAD log
 
 def _or_log(*extra):
-    return "\n".join(["UVK_STAGE read 0.010", "[WARNING ORD-2011] LEF master INV_2 has no liberty cell.",
+    return "\n".join(["UVK_STAGE read 0.010", "[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS.",
                       "UVK_ROUTE_DRC 0", "UVK_STAGE detailed_route 0.500", *extra, "UVK_DONE"]) + "\n"
 
 
@@ -277,6 +277,7 @@ def test_openroad_log_good():
 
 @pytest.mark.parametrize("text", [
     _or_log("[WARNING DRT-0073] No access point for u3/A."),
+    _or_log("[WARNING ORD-2011] LEF master INV_2 has no liberty cell."),
     _or_log("[ERROR GPL-0301] Utilization exceeds 100%."),
     _or_log("Error: place_route.tcl, 12 invalid command name"),
     _or_log("UVK_ROUTE_DRC 0"),                               # two counts: undecided

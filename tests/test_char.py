@@ -23,6 +23,10 @@ they hold and still catch a factor of 2, a swapped edge or sense, or a minimum f
 """
 
 
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -355,3 +359,145 @@ def test_trapezoid_interpolates_window_ends():
     t = np.array([0.0, 1.0, 2.0])
     y = np.array([1.0, 1.0, 1.0])
     assert independent._trapz(t, y, 0.25, 1.5) == pytest.approx(1.25)
+
+
+# ---------------------------------------------------------------- windows: the least step, the greatest load
+
+def test_arc_window_step_is_the_smaller():
+    """The time step is the smaller of 1 ps and a twentieth of the ramp: a fast ramp takes
+    the ramp's share, a slow one the 1 ps cap."""
+    fast, slow = 0.01, 0.3                          # ramps 0.0167 ns and 0.5 ns
+    assert arcs._window(fast, 0.001, 1)[2] == pytest.approx(fast / 0.6 / 20, rel=1e-3)
+    assert arcs._window(slow, 0.001, 1)[2] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("drive,div", [(0, 1), (1, 1), (4, 4)])
+def test_arc_window_settling_per_drive(drive, div):
+    """The load term of the window divides by the drive, or by 1 for a cell of drive 0."""
+    ramp, tstop, _ = arcs._window(0.1, 0.04, drive)
+    want = arcs.T_DELAY_NS + ramp + arcs.SETTLE_NS + arcs.SETTLE_NS_PER_PF_X1 * 0.04 / div
+    assert tstop == pytest.approx(want, abs=1e-3)
+
+
+# ---------------------------------------------------------------- the independent bench, on made-up waveforms
+
+
+def _pwl_points(text):
+    tok = text.split()
+    return [(float(tok[k].rstrip("n")), float(tok[k + 1])) for k in range(0, len(tok), 2)]
+
+
+def fake_ngspice(mode="good", delay_ns=0.01):
+    """A stand-in for ngspice that reads the bench's deck and writes the waveforms of an
+    ideal inverter with a fixed delay (or a fault of kind `mode`) where the bench expects
+    them. No simulator and no kit data."""
+    def run(cmd, cwd, **kw):
+        deck = (Path(cwd) / "bench.sp").read_text()
+        vdd = float(re.search(r"^vdd_t0 \S+ 0 (\S+)$", deck, re.M).group(1))
+        vins = {int(k): (node, _pwl_points(p)) for k, node, p in
+                re.findall(r"^vin_t(\d+) (\S+) 0 pwl\(([^)]*)\)$", deck, re.M)}
+        outs = {int(k): node for k, node in re.findall(r"^cl_t(\d+) (\S+) 0 ", deck, re.M)}
+        t_end = max(p[-1][0] for _, p in vins.values())
+        t = np.unique(np.concatenate([np.arange(0.0, t_end, 0.002), [t_end],
+                                      *[[x for x, _ in p] for _, p in vins.values()]]))
+        names, cols = ["time"], [t * 1e-9]                  # seconds, as ngspice writes
+        for k in sorted(vins):
+            node, pts = vins[k]
+            xs, ys = zip(*pts)
+            vin = np.interp(t, xs, ys)
+            vout = vdd - np.interp(t - delay_ns, xs, ys)
+            if mode == "stuck":
+                vout = np.zeros_like(t)
+            elif mode == "unsettled":
+                vout = 0.01 * vdd + 0.98 * vout
+            names += [f"v({node})", f"v({outs[k]})", f"i(vdd_t{k})", f"i(vin_t{k})"]
+            cols += [vin, vout, np.zeros_like(t), np.zeros_like(t)]
+        if mode == "missing_column":
+            names, cols = names[:-1], cols[:-1]
+        np.savetxt(Path(cwd) / "wave.txt", np.column_stack(cols), header=" ".join(names), comments="")
+        states = len(re.findall(r"^vdd_s\d+ ", deck, re.M))
+        (Path(cwd) / "leak.txt").write_text(
+            " ".join(f"i(vdd_s{s})" for s in range(states)) + "\n"
+            + " ".join("-1e-12" for _ in range(states)) + "\n")
+        out = "Circuit: fake\n"
+        if mode == "error_line":
+            out += "Error: no such vector v(y_t0)\n"
+        if mode != "no_end":
+            out += "INDEPENDENT_BENCH_END\n"
+        return SimpleNamespace(returncode=1 if mode == "exit" else 0, stdout=out)
+    return run
+
+
+@pytest.fixture
+def fake_bench(monkeypatch):
+    def use(mode):
+        monkeypatch.setenv("PDK_ROOT", "/nokit")           # only written into the deck
+        monkeypatch.setattr(independent.shutil, "which", lambda name: "/bin/false")
+        monkeypatch.setattr(independent, "subprocess",
+                            SimpleNamespace(run=fake_ngspice(mode), PIPE=-1, STDOUT=-2))
+    return use
+
+
+def test_independent_bench_measures_made_up_waveforms(tmp_path, fake_bench):
+    """The control of the faults below: a 10 ps ideal inverter is measured as such."""
+    fake_bench("good")
+    r = independent.run("INV_2", tmp_path / "n.spice", CORNERS[0], tmp_path, points=((0, 0), (1, 1)))
+    assert r["timing_sense"] == "negative_unate"
+    for kind in ("cell_rise", "cell_fall"):
+        assert r["tables"][kind][(0, 0)] == pytest.approx(0.01, abs=1e-4)
+        assert r["tables"][kind][(1, 1)] == pytest.approx(0.01, abs=1e-4)
+    assert r["nominal"]["cell_rise"] == pytest.approx(0.01, abs=1e-4)
+    assert set(r["leakage"]) == {"!A", "A"}
+
+
+@pytest.mark.parametrize("mode", ["stuck", "unsettled", "missing_column", "error_line",
+                                  "no_end", "exit"])
+def test_independent_bench_faults_fail(tmp_path, fake_bench, mode):
+    """An output that does not switch or does not settle, a missing waveform, an error line,
+    a run cut short or a failed exit: the bench raises, it never returns figures."""
+    fake_bench(mode)
+    with pytest.raises(RuntimeError):
+        independent.run("INV_2", tmp_path / "n.spice", CORNERS[0], tmp_path, points=((0, 0),))
+
+
+def test_independent_bench_needs_the_kit_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        independent.run("INV_2", tmp_path / "n.spice", CORNERS[0], tmp_path)
+
+
+@pytest.mark.parametrize("points", [((0, 0), (5, 5), (1, 2)), ((1, 2), (5, 5), (0, 0))],
+                         ids=["small_first", "large_first"])
+def test_independent_window_fits_the_slowest_point(tmp_path, fake_bench, points):
+    """Each half of the bench's run lasts the greatest ramp plus the settling of the greatest
+    load among the points (and the nominal point), whatever their order."""
+    fake_bench("exit")
+    with pytest.raises(RuntimeError):
+        independent.run("INV_2", tmp_path / "n.spice", CORNERS[0], tmp_path, points=points)
+    deck = next(tmp_path.glob("*__independent")).joinpath("bench.sp").read_text()
+    t_fall = float(re.search(r"^vin_t0 \S+ 0 pwl\(([^)]*)\)$", deck, re.M).group(1).split()[6].rstrip("n"))
+    lib, c = values()["liberty"], manifest_cell("INV_2")
+    ramp = max(lib["input_transition_ns"][i] for i, _ in points) / 0.6
+    load = max(lib["output_load_base_pf"][j] * c.drive for _, j in points)
+    half = ramp + 3.0 + 150.0 * load / c.drive
+    assert t_fall == pytest.approx(independent.T_START_NS + half, abs=1e-3)
+    assert half > 3.0 + lib["input_transition_ns"][5] / 0.6    # the largest point counts
+
+
+def test_independent_reader_rejects_a_garbled_file(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("time v(a) v(y)\n0 0 1.8\n1e-9 1.8\n")
+    with pytest.raises(Exception):
+        independent._read(p)
+    p.write_text("time v(a) v(y)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(RuntimeError, match="names but"):
+        independent._read(p)
+
+
+def test_crossing_outside_the_window_fails():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    up = np.array([0.0, 0.0, 1.0, 1.0])
+    with pytest.raises(RuntimeError):
+        independent._crossing(t, up, 0.5, 2.0, 3.0, +1)        # the edge lies before the window
+    with pytest.raises(RuntimeError):
+        independent._crossing(t, 1 - up, 0.5, 0, 3, +1)        # a falling wave has no rise
