@@ -294,3 +294,19 @@ def test_route_violations_fail(tmp_path):
     assert drc == 1 and probs == []
     r = flow.BlockResult(tmp_path, STAGES, "t", route_drc=drc)
     assert any("1 DRC violation" in p for p in r.verdict_problems())
+
+
+@pytest.mark.parametrize("at", [0, 1])
+def test_verdict_both_slacks_at_zero_pass_at_either_corner(at):
+    """Just inside the slack limit at either corner: 0 ns setup and hold slack passes."""
+    cs = [_corner(p["corner"], **({"setup": 0.0, "hold": 0.0} if i == at else {}))
+          for i, p in enumerate(PLAN)]
+    assert flow.sta_verdict(cs, PLAN) == (True, [])
+
+
+@pytest.mark.parametrize("n", [1, 3])
+def test_route_drc_report_counts_each_violation(tmp_path, n):
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("".join(f"  violation type: Short\n    srcs: net{k} net{k + 1}\n"
+                           f"    bbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n" for k in range(n)))
+    assert flow.route_drc_report_count(rpt) == n

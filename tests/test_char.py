@@ -6,14 +6,14 @@ run on the same extracted netlist, at each characterisation corner. Tolerances, 
 they hold and still catch a factor of 2, a swapped edge or sense, or a minimum for a maximum:
 
 - cell_rise, cell_fall, rise_transition, fall_transition: 2% or 0.5 ps. Same simulator and
-  models, different deck, input source and measurement; the two agree to about 0.2% on
+  models, different deck, input source and measurement; the two agree to within 0.2% on
   INV_2. A factor of 2 is 50 to 100%; every compared point is asserted to have a tolerance
   under half its value, and rise and fall are asserted to differ by more than twice the
   tolerance at some compared point, so a swap cannot pass.
-- rise_power, fall_power: 2% or 0.1 fJ (energies, pJ). Agreement about 0.2%; rise and fall
+- rise_power, fall_power: 2% or 0.1 fJ (energies, pJ). Agreement within 0.2%; rise and fall
   have opposite signs over most of the table (the kit's split), so a swap is far outside.
 - rise_capacitance, fall_capacitance, capacitance: 1%. Both integrate the input charge over
-  the ramp at the nominal point; agreement about 0.1%. Rise and fall are asserted to differ
+  the ramp at the nominal point; agreement within 0.1%. Rise and fall are asserted to differ
   by more than 2% so a swap is caught.
 - leakage_power per state: 1%. Both are DC operating points; the states differ by decades.
 - timing_sense: equal to the sense the bench observes on the waveforms.
@@ -456,7 +456,7 @@ def test_independent_bench_faults_fail(tmp_path, fake_bench, mode):
     """An output that does not switch or does not settle, a missing waveform, an error line,
     a run cut short or a failed exit: the bench raises, it never returns figures."""
     fake_bench(mode)
-    with pytest.raises(RuntimeError):
+    with pytest.raises((RuntimeError, KeyError)):      # a missing vector is a KeyError
         independent.run("INV_2", tmp_path / "n.spice", CORNERS[0], tmp_path, points=((0, 0),))
 
 

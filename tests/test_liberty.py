@@ -511,7 +511,7 @@ def test_structure_differences_fail(tmp_path, edit, side):
     good = small_lib(c)
     bad = {"attribute_removed": small_lib(c, drop='      function : "!A";\n'),
            "attribute_added": good.replace("    area : 1.38;\n", "    area : 1.38;\n    dont_use : true;\n"),
-           "entry_removed": good.replace('"0.02, 0.05"', '"0.02"'),
+           "entry_removed": good.replace('"0.03, 0.2"', '"0.03"', 1),     # the entries before agree
            "group_added": small_lib(c, extra_pin='    pin ("B") {\n      direction : input;\n    }\n'),
            "word_changed": good.replace("direction : input", "direction : inout")}[edit]
     r = small_check(tmp_path, c, bad, good) if side == "committed" else small_check(tmp_path, c, good, bad)

@@ -1,12 +1,16 @@
 """Parsers and verdict functions of the sign-off gates, on small inputs written here:
 netgen's report and JSON, the .subckt port order, Magic's DRC count, KLayout's report
-database, the post-layout sample and DC verdicts, and every worst or least value judged."""
+database, the post-layout sample and DC verdicts, and every worst or least value judged.
+The gates themselves (the tool runner, Magic's script runner, the DRC and LVS gates and the
+OpenSTA read) run here on tool output the tests write, in place of the tools."""
 
 import json
+from pathlib import Path
 
 import pytest
 
-from uvkeep.signoff import CannotRun, DrcResult, drc_klayout, drc_magic, lvs, postlayout
+from uvkeep.signoff import (CannotRun, DrcResult, drc_klayout, drc_magic, lvs, magic, postlayout,
+                            run_tool, sta)
 from uvkeep.spice import check_port_order, subckt_ports
 
 # ---------------------------------------------------------------- netgen
@@ -467,3 +471,224 @@ def test_well_tie_only_rail_plus_own_well():
     assert not lvs.well_tie("VPWR", ["m1", "nw", "m1"])    # a cut rail besides the well
     assert not lvs.well_tie("Y", ["li", "li"])
     assert not lvs.well_tie("A", ["m1", "nw"])
+
+
+# ---------------------------------------------------------------- running a tool
+
+
+def test_run_tool_keeps_the_log(tmp_path):
+    out = run_tool(["sh", "-c", "echo UVKEEP_DONE"], tmp_path, "t.log", 60)
+    assert out == "UVKEEP_DONE\n" and (tmp_path / "t.log").read_text() == out
+
+
+@pytest.mark.parametrize("cmd,timeout", [(["uvkeep_absent_tool"], 60),
+                                         (["sh", "-c", "echo half; exit 3"], 60),
+                                         (["sleep", "5"], 0.5)],
+                         ids=["missing_tool", "non_zero_exit", "time_out"])
+def test_run_tool_cannot_run(tmp_path, cmd, timeout):
+    with pytest.raises(CannotRun):
+        run_tool(cmd, tmp_path, "t.log", timeout)
+
+
+@pytest.fixture
+def fake_magic(monkeypatch, tmp_path):
+    """Magic's output replaced by a text the test gives (Magic exits 0 after a script error)."""
+    def use(text):
+        monkeypatch.setattr(magic, "rcfile", lambda: tmp_path / "rc")
+        monkeypatch.setattr(magic, "run_tool", lambda *a, **k: text)
+    return use
+
+
+def test_magic_script_finished(fake_magic, tmp_path):
+    fake_magic(magic_out("0"))
+    assert "UVKEEP_DONE" in magic.run_script("drc.tcl", tmp_path, {})
+
+
+@pytest.mark.parametrize("text", [magic_out("0").replace("UVKEEP_DONE\n", ""),
+                                  "UVKEEP_ERROR no cell INV_2 in x.gds\n" + magic_out("0"),
+                                  ""], ids=["no_end", "script_error", "empty"])
+def test_magic_script_error_or_no_end_fails(fake_magic, tmp_path, text):
+    fake_magic(text)
+    with pytest.raises(CannotRun):
+        magic.run_script("drc.tcl", tmp_path, {})
+
+
+@pytest.mark.parametrize("text,ok,cannot", [
+    (magic_out("0"), True, False), (magic_out("1", [BOX]), False, False),
+    (magic_out("0", done=False), False, True),
+    ("UVKEEP_ERROR DRC style is drc(fast)\n" + magic_out("0"), False, True)],
+    ids=["clean", "one_error", "no_end", "wrong_style"])
+def test_magic_drc_gate(fake_magic, tmp_path, text, ok, cannot):
+    """The gate on Magic's output: a count of 0 passes, 1 fails, no verdict fails."""
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    fake_magic(text)
+    r = drc_magic.run(gds, "T", workdir=tmp_path)
+    assert r.ok == ok and ("cannot run" in r.summary()) == cannot, r.summary()
+
+
+# ---------------------------------------------------------------- LVS gate, extraction and netgen made up
+
+TAP_CDL = ".SUBCKT TAP_1 VPWR VGND\n.ENDS TAP_1\n"
+EXT_OK = ('node "A" 1 1 0 0 li 0 0\nnode "Y" 1 1 0 0 li 0 0\n'
+          'node "VPWR" 1 1 0 0 m1 0 0\nsubstrate "VGND" 0 0 0 0 pw 0 0\n')
+
+
+@pytest.fixture
+def fake_lvs(monkeypatch, tmp_path):
+    """lvs.run with Magic's extraction and netgen replaced by files the test writes."""
+    def use(netlist, ext=EXT_OK, report=MATCH_REPORT, js=None, extract_error=None):
+        def extract(gds, cell, d, mode, pins=None):
+            if extract_error:
+                raise CannotRun(extract_error)
+            x = Path(d) / "x"
+            x.mkdir()
+            (x / f"{cell}.spice").write_text(netlist)
+            if ext is not None:
+                (x / f"{cell}.ext").write_text(ext)
+            return x / f"{cell}.spice"
+
+        def netgen(cmd, cwd, log, timeout):
+            if report is not None:
+                (Path(cwd) / "comp.out").write_text(report)
+            if js is not None:
+                (Path(cwd) / "comp.json").write_text(js)
+            return ""
+        monkeypatch.setattr(lvs, "extract", extract)
+        monkeypatch.setattr(lvs, "run_tool", netgen)
+        monkeypatch.setattr(lvs, "setup_file", lambda: tmp_path / "setup.tcl")
+    return use
+
+
+def lvs_run(tmp_path, cell, schematic, pins):
+    sch = tmp_path / f"{cell}.cdl"
+    sch.write_text(schematic)
+    return lvs.run(tmp_path / "x.gds", sch, cell, pin_order=pins, workdir=tmp_path / "runs")
+
+
+def test_lvs_gate_match_passes(tmp_path, fake_lvs):
+    fake_lvs(CDL, js=netgen_json())
+    r = lvs_run(tmp_path, "INV_2", CDL, PINS)
+    assert r.ok, r.summary()
+
+
+@pytest.mark.parametrize("what", ["mismatch", "no_json", "no_report", "bad_net"])
+def test_lvs_gate_netgen_terms(tmp_path, fake_lvs, what):
+    kw = {"mismatch": dict(report=MATCH_REPORT + "Final result: Netlists do not match.\n", js=netgen_json()),
+          "no_json": dict(js=None),
+          "no_report": dict(report=None, js=netgen_json()),
+          "bad_net": dict(js=netgen_json(badnets=[[["Y", []]]]))}[what]
+    fake_lvs(CDL, **kw)
+    r = lvs_run(tmp_path, "INV_2", CDL, PINS)
+    assert not r.ok, r.summary()
+
+
+def test_lvs_gate_schematic_port_order(tmp_path, fake_lvs):
+    """netgen matches pins by name: a swapped schematic port order fails the gate while
+    netgen reports a match."""
+    fake_lvs(CDL, js=netgen_json())
+    r = lvs_run(tmp_path, "INV_2", CDL.replace("A Y VPWR", "Y A VPWR", 1), PINS)
+    assert not r.ok and any("differ from the declared order" in d for d in r.details), r.summary()
+
+
+@pytest.mark.parametrize("ext,ok,tie", [
+    (EXT_OK + 'node "VPWR" 1 1 0 0 nw 0 0\n', True, True),        # the rail and its own well
+    (EXT_OK + 'node "VGND" 1 1 0 0 m1 0 0\n', True, True),        # the substrate and its rail
+    (EXT_OK + 'node "Y" 1 1 0 0 li 0 0\n', False, False),         # an output cut in two
+    (EXT_OK + 'node "VPWR" 1 1 0 0 pw 0 0\n', False, False),      # the wrong well
+], ids=["vpwr_well", "vgnd_substrate", "signal_split", "wrong_well"])
+def test_lvs_gate_split_labels(tmp_path, fake_lvs, ext, ok, tie):
+    fake_lvs(CDL, ext=ext, js=netgen_json())
+    r = lvs_run(tmp_path, "INV_2", CDL, PINS)
+    assert r.ok == ok and bool(r.well_ties) == tie, r.summary()
+
+
+@pytest.mark.parametrize("what", ["extraction_fails", "no_ext", "no_schematic", "no_subckt"])
+def test_lvs_gate_removed_inputs(tmp_path, fake_lvs, what):
+    fake_lvs(CDL, js=netgen_json(), ext=None if what == "no_ext" else EXT_OK,
+             extract_error="Magic exited 1" if what == "extraction_fails" else None)
+    if what == "no_schematic":
+        r = lvs.run(tmp_path / "x.gds", tmp_path / "absent.cdl", "INV_2", PINS, tmp_path / "runs")
+    else:
+        sch = CDL.replace(".ENDS INV_2\n", "") if what == "no_subckt" else CDL
+        r = lvs_run(tmp_path, "INV_2", sch, PINS)
+    assert not r.ok, r.summary()
+
+
+@pytest.mark.parametrize("layout,ok", [
+    (".subckt TAP_1 VPWR VGND\n.ends\n", True),
+    (".subckt TAP_1 VPWR VGND\nX0 VPWR VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n", False),
+    (".subckt TAP_1 VPWR VGND\n", False),
+    ("", False)], ids=["no_device", "one_device", "no_ends", "empty"])
+def test_lvs_gate_cell_without_devices(tmp_path, fake_lvs, layout, ok):
+    """netgen compares no empty cell: the gate's own terms decide (no device extracted)."""
+    fake_lvs(layout, ext='node "VPWR" 1 1 0 0 m1 0 0\nsubstrate "VGND" 0 0 0 0 space 0 0\n',
+             report=None)
+    r = lvs_run(tmp_path, "TAP_1", TAP_CDL, ["VPWR", "VGND"])
+    assert r.ok == ok, r.summary()
+    assert r.note, r.summary()
+
+
+# ---------------------------------------------------------------- post-layout: each output, removed inputs
+
+TWO = [{"Y": "1", "Z": "0"}, {"Y": "0", "Z": "1"}]
+
+
+def two_outputs(overrides=None):
+    m = {c: {postlayout.meas_name(i, p): (v if e[p] == "1" else 0.0) for i, e in enumerate(TWO)
+             for p in ("Y", "Z")} for c, v in VDD.items()}
+    for (c, i, p), v in (overrides or {}).items():
+        m[c][postlayout.meas_name(i, p)] = v
+    return m
+
+
+@pytest.mark.parametrize("pin", ["Y", "Z"])
+@pytest.mark.parametrize("corner", list(VDD))
+def test_postlayout_one_output_wrong_while_the_other_right(pin, corner):
+    assert postlayout.logic_verdict(TWO, two_outputs(), VDD, ["Y", "Z"]) == []
+    wrong = 0.0 if TWO[0][pin] == "1" else VDD[corner]
+    bad = postlayout.logic_verdict(TWO, two_outputs({(corner, 0, pin): wrong}), VDD, ["Y", "Z"])
+    assert len(bad) == 1 and bad[0].startswith(f"{corner}: {pin} "), bad
+
+
+def test_postlayout_removed_layout_fails(tmp_path):
+    r = postlayout.run("TAP_1", tmp_path / "absent.gds", workdir=tmp_path)
+    assert not r.ok and any("cannot run" in f for f in r.failures), r.summary()
+
+
+def test_postlayout_removed_model_fails(tmp_path):
+    r = postlayout.run("INV_2", tmp_path / "absent.gds", workdir=tmp_path, model=tmp_path / "absent.v")
+    assert not r.ok and any("Verilog model" in f for f in r.failures), r.summary()
+
+
+# ---------------------------------------------------------------- OpenSTA read, its output made up
+
+GOOD_STA = "OpenSTA 3\nUVKEEP_STA_CELLS 3\nUVKEEP_STA_DONE\n"
+
+
+@pytest.mark.parametrize("out,rc,ok", [
+    (GOOD_STA, 0, True),
+    ("Warning: x.lib line 12, unknown attribute.\n" + GOOD_STA, 0, False),
+    ("Error: x.lib line 12, syntax error\n" + GOOD_STA, 0, False),
+    (GOOD_STA, 1, False),
+    (GOOD_STA.replace("CELLS 3", "CELLS 0"), 0, False),
+    (GOOD_STA.replace("CELLS 3", "CELLS x"), 0, False),
+    (GOOD_STA.replace("UVKEEP_STA_CELLS 3\n", ""), 0, False),
+    (GOOD_STA.replace("UVKEEP_STA_CELLS 3\n", "UVKEEP_STA_CELLS 3\nUVKEEP_STA_CELLS 3\n"), 0, False),
+    (GOOD_STA.replace("UVKEEP_STA_DONE\n", ""), 0, False),
+    ("", 0, False),
+], ids=["clean", "warning", "error", "exit_1", "no_cell", "garbled_count", "no_count",
+        "two_counts", "no_end", "empty"])
+def test_sta_read_terms(tmp_path, monkeypatch, out, rc, ok):
+    """Each term of the OpenSTA read on its own, with an `sta` that prints a given text."""
+    b = tmp_path / "bin"
+    b.mkdir()
+    (tmp_path / "out.txt").write_text(out)
+    exe = b / "sta"
+    exe.write_text(f"#!/bin/sh\ncat '{tmp_path / 'out.txt'}'\nexit {rc}\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{b}:/usr/bin:/bin")
+    lib = tmp_path / "x.lib"
+    lib.write_text("library (x) { }\n")
+    r = sta.read_liberty(lib, workdir=tmp_path / "runs")
+    assert r.ok == ok, r.summary()

@@ -251,3 +251,48 @@ def test_off_grid_values_entry_raises():
     v["template"]["min_l_um"] = 0.1504
     with pytest.raises(ValueError):
         problems(template(), v)
+
+
+@pytest.mark.parametrize("garbled", [None, "a string", [], {}])
+def test_garbled_template_fails(garbled):
+    assert problems(garbled, values()) != []
+
+
+# ---------------------------------------------------------------- the kit, read from PDK_ROOT
+
+def _gate(fn):
+    """(verdict, text) of a gate; a gate that raises has not passed, and says why."""
+    try:
+        r = fn()
+        return bool(r.ok), r.summary()
+    except Exception as e:
+        return False, f"{type(e).__name__}: {e}"
+
+
+def test_wrong_kit_under_pdk_root_fails(tmp_path, monkeypatch):
+    """PDK_ROOT holding another kit (named nokit here) and no sky130A: the kit folder is not
+    found, and the gates that read the kit fail rather than pass."""
+    import gdstk
+    from uvkeep import template as tm
+    from uvkeep.signoff import drc_klayout, drc_magic, kitcopy
+    (tmp_path / "nokit" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        tm.pdk_dir()
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    lib.new_cell("T").add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    gds = tmp_path / "t.gds"
+    lib.write_gds(str(gds))
+    for gate in (lambda: drc_klayout.run(gds, "T", workdir=tmp_path / "runs"),
+                 lambda: drc_magic.run(gds, "T", workdir=tmp_path / "runs"),
+                 lambda: kitcopy.run(gds, "T", workdir=tmp_path / "runs")):
+        ok, text = _gate(gate)
+        assert not ok and "sky130A" in text and "not found" in text, text
+
+
+def test_kit_process_is_sky130a_and_pdk_root_is_required(monkeypatch):
+    from uvkeep import template as tm
+    assert template()["process"] == "sky130A"
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        tm.pdk_root()

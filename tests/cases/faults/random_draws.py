@@ -19,6 +19,7 @@ import numpy as np
 
 from uvkeep import arrays
 from uvkeep.build import cell_gds_cell
+from uvkeep.cells import CELLS
 from uvkeep.signoff import drc_klayout, drc_magic, lvs, postlayout
 from uvkeep.views import gds
 
@@ -96,19 +97,25 @@ def verdict(res, kind):
     return "ERROR" if any(f.startswith("cannot run") for f in res.failures) else "FAIL"
 
 
-def run_draw(did, cell, tap, out):
-    """Run the gates on one cell in its own folder; returns {gate: verdict}, {gate: result}."""
+def run_draw(did, cell, others, out):
+    """Run the gates on one cell in its own folder; returns {gate: verdict}, {gate: result}.
+    DRC runs on the product's two contexts: the cell between TAP_1 cells, and the abutment
+    array (every cell beside every other, two rows), with the mutated cell in place."""
     d = out / did
     d.mkdir(parents=True)
     cell_gds = gds.write([cell], d / f"{cell.name}.gds")
+    cells = {n: cell if n == cell.name else others[n] for n in CELLS}
     # TAP_1 between TAP_1 cells: the middle one is the mutated copy, under its own name.
     mid = cell if cell.name != arrays.TAP else cell.copy(f"{cell.name}_MUT")
-    top = arrays.between_taps(mid.name, {arrays.TAP: tap, mid.name: mid})
-    ctx = gds.write([tap, mid, top], d / "context.gds")
-    res = {"magic": drc_magic.run(ctx, top.name, workdir=d),
-           "klayout": drc_klayout.run(ctx, top.name, workdir=d),
-           "lvs": lvs.run(cell_gds, REPO / "src" / "uvkeep" / "cdl" / f"{cell.name}.cdl",
-                          cell.name, workdir=d)}
+    taps = arrays.between_taps(mid.name, {arrays.TAP: others[arrays.TAP], mid.name: mid})
+    abut = arrays.abutment_rows(cells)
+    ctx = [(gds.write([others[arrays.TAP], mid, taps], d / "taps.gds"), taps.name),
+           (gds.write([*cells.values(), abut], d / "abut.gds"), abut.name)]
+    res = {f"{deck}_{t}": mod.run(g, top, workdir=d)
+           for deck, mod in (("magic", drc_magic), ("klayout", drc_klayout))
+           for (g, top), t in zip(ctx, ("taps", "abut"))}
+    res["lvs"] = lvs.run(cell_gds, REPO / "src" / "uvkeep" / "cdl" / f"{cell.name}.cdl",
+                         cell.name, workdir=d)
     v = {g: verdict(r, "lvs" if g == "lvs" else "drc") for g, r in res.items()}
     if all(x == "pass" for x in v.values()):
         res["post"] = postlayout.run(cell.name, cell_gds, workdir=d)
@@ -141,12 +148,12 @@ def main():
     print(f"random draws: cell {a.cell}, seed {a.seed}, count {a.count}, folder {out}", flush=True)
 
     base = cell_gds_cell(a.cell)
-    tap = base if a.cell == arrays.TAP else cell_gds_cell(arrays.TAP)
+    others = {n: base if n == a.cell else cell_gds_cell(n) for n in CELLS}
     rng = np.random.default_rng(a.seed)
     draws = [(f"d{k:03d}", *draw(rng, base)) for k in range(1, a.count + 1)]
 
-    v0, res0 = run_draw("d000", base, tap, out)
-    print(f"d000 unmutated: " + " ".join(f"{g}={x}" for g, x in v0.items()), flush=True)
+    v0, res0 = run_draw("d000", base, others, out)
+    print("d000 unmutated: " + " ".join(f"{g}={x}" for g, x in v0.items()), flush=True)
     if any(x != "pass" for x in v0.values()):
         for r in res0.values():
             print(r.summary())
@@ -155,9 +162,9 @@ def main():
     def one(dr):
         did, lname, i, text, new = dr
         cell = mutated(base, i, new)
-        v, res = run_draw(did, cell, tap, out)
+        v, res = run_draw(did, cell, others, out)
         same = same_geometry(base, cell, LAYERS[lname])
-        line = (f"{did} {lname:6s} {text:40s} " + " ".join(f"{g}={x}" for g, x in v.items())
+        line = (f"{did} {lname:6s} {text:38s} " + " ".join(f"{g}={x}" for g, x in v.items())
                 + f" -> {classify(v)}" + (" [merged geometry unchanged]" if same else ""))
         print(line, flush=True)
         for g, r in res.items():

@@ -8,14 +8,15 @@ unmet list. `.venv/bin/python tests/cases/faults/random_draws.py --seed N --coun
 numpy's `default_rng(N)`: a drawn layer (diff, tap, poly, licon1, li1, mcon, met1, nsdm,
 psdm, nwell, npc; uniform over those the cell has), one of its rectangles, and one mutation
 (delete; shift by 5 nm in x or y; grow or shrink one edge by 5 or 50 nm). Each draw gets its
-own folder under DIR (default a new folder in /tmp), two draws run at a time at most, and
-each runs Magic DRC and the KLayout deck on the cell between TAP_1 cells and LVS on the cell
-alone; when all three pass it also runs the post-layout check. It prints the unmutated cell's
-verdicts first (no score unless all pass), then one line per draw: id, layer, mutation with
-the original box in nm, each gate's verdict (`pass`, `FAIL(n)` or `FAIL`, `ERROR` when the
-gate could not decide, `-` not run) and the class: `caught` (a gate failed with a verdict),
-`survivor: benign` (every gate and the post-layout check pass), `SURVIVOR` (every gate
-passes, the post-layout check fails) or `error`; `[merged geometry unchanged]` marks a
-mutation that the layer's other shapes absorb. Last comes the score line, caught / drawn,
-and the list of survivors and tool errors. It exits 1 only when the unmutated cell fails or a
-gate cannot run.
+own folder under DIR (default a new folder in /tmp), two draws run at a time at most. Each
+draw runs Magic DRC and the KLayout deck on the product's two DRC contexts (the cell between
+TAP_1 cells: `_taps`; the abutment array: `_abut`) and LVS on the cell alone; when all of
+these pass it also runs the post-layout check. It prints the unmutated cell's verdicts first
+(no score unless all pass), then one line per draw: id, layer, mutation with the original
+box in nm, each gate's verdict (`pass`, `FAIL(n)` or `FAIL`, `ERROR` when the gate could not
+decide, `-` not run) and the class: `caught` (a gate failed with a verdict), `survivor:
+benign` (every gate and the post-layout check pass), `SURVIVOR` (every gate passes, the
+post-layout check fails) or `error`; `[merged geometry unchanged]` marks a mutation that the
+layer's other shapes absorb. Last comes the score line, caught / drawn, and the list of
+survivors and tool errors. It exits 1 only when the unmutated cell fails or a gate cannot
+run; survivors never change the exit code.
