@@ -6,14 +6,15 @@ import pytest
 
 from conftest import built, run_cli
 from uvkeep.cells import CELLS
-from uvkeep.signoff import drc_klayout, drc_magic, kitcopy, lvs, postlayout
+from uvkeep.signoff import drc_klayout, drc_magic, drc_template, kitcopy, lvs, postlayout
 from uvkeep.template import PACKAGE_DIR
 
 CONTEXTS = [f"{n}_between_taps" for n in CELLS] + ["abutment_array"]
 
 
 @pytest.mark.parametrize("top", CONTEXTS)
-@pytest.mark.parametrize("deck", [drc_magic, drc_klayout], ids=["magic", "klayout"])
+@pytest.mark.parametrize("deck", [drc_magic, drc_klayout, drc_template],
+                         ids=["magic", "klayout", "template"])
 def test_drc_clean(deck, top, tmp_path):
     r = deck.run(built("ctx", f"{top}.gds"), top, workdir=tmp_path)
     assert r.ok and r.count == 0, r.summary()
@@ -41,7 +42,7 @@ def test_after_extraction(name):
 # A gate handed a missing or garbled input fails (exit code 2: cannot run), never passes.
 
 def test_drc_missing_input(tmp_path):
-    for deck in ("magic", "klayout"):
+    for deck in ("magic", "klayout", "template"):
         r = run_cli(["drc", tmp_path / "none.gds", "--top", "INV_2", "--deck", deck])
         assert r.returncode != 0, r.stdout
 
@@ -49,13 +50,13 @@ def test_drc_missing_input(tmp_path):
 def test_drc_garbled_input(tmp_path):
     bad = tmp_path / "bad.gds"
     bad.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
-    for deck in ("magic", "klayout"):
+    for deck in ("magic", "klayout", "template"):
         r = run_cli(["drc", bad, "--top", "INV_2", "--deck", deck])
         assert r.returncode != 0, r.stdout
 
 
 def test_drc_wrong_top_cell():
-    for deck in ("magic", "klayout"):
+    for deck in ("magic", "klayout", "template"):
         r = run_cli(["drc", built("gds", "INV_2.gds"), "--top", "nokit_cell", "--deck", deck])
         assert r.returncode != 0, r.stdout
 

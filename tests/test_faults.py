@@ -55,10 +55,42 @@ def test_drc_spacing_at_rule(tmp_path, deck):
     assert r.returncode == 0, r.stdout + r.stderr
 
 
+def _template_rule_catches(tmp_path, patch, rule, top="INV_2_between_taps"):
+    """The template-rules DRC fails the patched layout on `rule`, where LVS passes it."""
+    tree = patched_tree(tmp_path, patch)
+    r = _drc(tree, "template", top)
+    assert r.returncode == 1, f"template-rules DRC did not fail {patch}:\n{r.stdout}{r.stderr}"
+    assert rule in r.stdout, r.stdout
+    return tree
+
+
+def test_rules_pin_off_drawing(tmp_path):
+    """Y's drawn li1 left out under its pin shape: Magic reads the pin as conductor, so
+    LVS passes; the pin.drawn rule catches the open."""
+    tree = _template_rule_catches(tmp_path, "rules_pin_off_drawing", "pin.drawn")
+    assert _lvs(tree).returncode == 0
+
+
+def test_rules_npc_enclosure(tmp_path):
+    _template_rule_catches(tmp_path, "rules_npc_enclosure", "npc.enc")
+
+
+def test_rules_implant_enclosure(tmp_path):
+    _template_rule_catches(tmp_path, "rules_implant_enclosure", "implant.enc", "TAP_1_between_taps")
+
+
 def test_lvs_contact_removed(tmp_path):
     tree = patched_tree(tmp_path, "lvs_contact_removed")
     r = _lvs(tree)
     assert r.returncode == 1, f"LVS did not fail the removed contact:\n{r.stdout}{r.stderr}"
+
+
+def test_lvs_tap_contact_removed(tmp_path):
+    """TAP_1's only VPWR mcon removed: the tie the tap cell exists to make is cut."""
+    tree = patched_tree(tmp_path, "lvs_tap_contact_removed")
+    r = _lvs(tree, "TAP_1")
+    assert r.returncode == 1, f"LVS did not fail the tap's removed contact:\n{r.stdout}{r.stderr}"
+    assert "do not connect" in r.stdout, r.stdout
 
 
 def _lvs_alone_catches(tmp_path, patch, what):

@@ -391,12 +391,16 @@ def test_opensta_missing_file_or_tool_fails(refs, tmp_path, monkeypatch):
     assert not sta.read_liberty(refs[CORNERS[0]][0]).ok
 
 
-def test_deviation_is_relative_to_the_larger_figure_either_order():
-    """The reported deviation divides by the larger of the two figures, whichever side holds it."""
+def test_deviation_is_relative_to_the_regenerated_figure_either_order():
+    """The reported deviation divides by the regenerated figure, as the verdict does, so a
+    figure failing at 1.01% is reported as 1.01%, whichever side is larger."""
     assert liberty.Deviation("w", 1.0, 2.0, True).rel == pytest.approx(0.5)
-    assert liberty.Deviation("w", 2.0, 1.0, True).rel == pytest.approx(0.5)
-    assert liberty.Deviation("w", -2.0, -1.0, False).rel == pytest.approx(0.5)
+    assert liberty.Deviation("w", 2.0, 1.0, True).rel == pytest.approx(1.0)
+    assert liberty.Deviation("w", -2.0, -1.0, False).rel == pytest.approx(1.0)
+    assert liberty.Deviation("w", 1.0101, 1.0, False).rel == pytest.approx(0.0101)
+    assert not liberty.within(1.0101, 1.0, 0.01)
     assert liberty.Deviation("w", 0.0, 0.0, False).rel == 0.0
+    assert liberty.Deviation("w", 1e-3, 0.0, False).rel == float("inf")
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -22,10 +22,10 @@ def _cmd_gds(a):
 
 
 def _cmd_drc(a):
-    from uvkeep.signoff import drc_magic, drc_klayout
+    from uvkeep.signoff import drc_klayout, drc_magic, drc_template
     ok = True
-    for deck, mod in (("magic", drc_magic), ("klayout", drc_klayout)):
-        if a.deck in (deck, "both"):
+    for deck, mod in (("magic", drc_magic), ("klayout", drc_klayout), ("template", drc_template)):
+        if a.deck in (deck, "all"):
             r = mod.run(Path(a.gds), a.top)
             print(r.summary())
             ok &= r.ok
@@ -103,10 +103,11 @@ def main(argv=None):
     s.add_argument("-o", "--out", default=".")
     s.set_defaults(fn=_cmd_gds)
 
-    s = sub.add_parser("drc", help="DRC: Magic full style and the kit's KLayout deck")
+    s = sub.add_parser("drc", help="DRC: Magic full style, the kit's KLayout deck, and the "
+                                   "template's rules that neither deck checks")
     s.add_argument("gds")
     s.add_argument("--top", required=True)
-    s.add_argument("--deck", choices=["magic", "klayout", "both"], default="both")
+    s.add_argument("--deck", choices=["magic", "klayout", "template", "all"], default="all")
     s.set_defaults(fn=_cmd_drc)
 
     s = sub.add_parser("lvs", help="LVS: Magic extraction and netgen with the kit's set-up")

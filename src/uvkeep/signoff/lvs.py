@@ -1,7 +1,7 @@
 """LVS: Magic extraction (mode lvs) against the CDL written as source, with netgen and the
 kit's set-up file (its W and L tolerance is 1%, compared after parallel fingers merge).
 
-netgen always exits 0, so the verdict is read from its report and JSON: the last
+netgen exits 0 whether or not the circuits match, so the verdict is read from its report and JSON: the last
 "Final result:" line says the circuits match uniquely, no "Property errors were found."
 line, and the JSON's last element has no bad nets, bad elements, property entries or
 unmatched pins. Two checks netgen cannot make are part of the gate:
@@ -109,10 +109,15 @@ def split_labels(ext_text):
 
 # The well labels of a logic cell: its nwell is VPWR and its substrate VGND, tied by the
 # tap cells of a row, not inside the cell. Magic joins them to the rail by name when the
-# cell is extracted alone; that tie is proven in context by Magic's nwell.4 and latch-up
+# cell is extracted alone; that tie is checked in context by Magic's nwell.4 and latch-up
 # rules (each cell between tap cells, the abutment array) and by the block's LVS.
 # Magic names the substrate node's layer "pw", or "space" when no shape reaches it.
 WELL_TIES = {"VPWR": ("nw",), "VGND": ("pw", "space")}
+
+
+def manifest_cells():
+    from uvkeep.cells import CELLS
+    return CELLS
 
 
 def well_tie(name, types):
@@ -169,8 +174,10 @@ def run(gds: Path, schematic: Path, cell: str, pin_order=None, workdir=None) -> 
     if not ext.is_file():
         res.details.append(f"extraction wrote no {ext.name}")
         return res
+    # The tap cell makes the tie itself: its labels get no exception.
+    tap = cell in manifest_cells() and manifest_cells()[cell].kind == "tap"
     for name, types in split_labels(ext.read_text()).items():
-        if well_tie(name, types):
+        if not tap and well_tie(name, types):
             res.well_ties.append(f"{name}: {', '.join(types)}")
             continue
         res.details.append(f"labels {name!r} sit on {len(types)} shapes that do not connect "

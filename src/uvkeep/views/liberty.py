@@ -261,8 +261,11 @@ class Deviation:
 
     @property
     def rel(self):
-        ref = max(abs(self.committed), abs(self.regenerated))
-        return 0.0 if ref == 0 else abs(self.committed - self.regenerated) / ref
+        """Relative to the regenerated figure, as the verdict (within) judges it."""
+        d = abs(self.committed - self.regenerated)
+        if self.regenerated == 0:
+            return 0.0 if d == 0 else float("inf")
+        return d / abs(self.regenerated)
 
 
 @dataclass

@@ -20,7 +20,7 @@ import numpy as np
 from uvkeep import arrays
 from uvkeep.build import cell_gds_cell
 from uvkeep.cells import CELLS
-from uvkeep.signoff import drc_klayout, drc_magic, lvs, postlayout
+from uvkeep.signoff import drc_klayout, drc_magic, drc_template, lvs, postlayout
 from uvkeep.views import gds
 
 REPO = Path(__file__).resolve().parents[3]
@@ -112,7 +112,8 @@ def run_draw(did, cell, others, out):
     ctx = [(gds.write([others[arrays.TAP], mid, taps], d / "taps.gds"), taps.name),
            (gds.write([*cells.values(), abut], d / "abut.gds"), abut.name)]
     res = {f"{deck}_{t}": mod.run(g, top, workdir=d)
-           for deck, mod in (("magic", drc_magic), ("klayout", drc_klayout))
+           for deck, mod in (("magic", drc_magic), ("klayout", drc_klayout),
+                             ("template", drc_template))
            for (g, top), t in zip(ctx, ("taps", "abut"))}
     res["lvs"] = lvs.run(cell_gds, REPO / "src" / "uvkeep" / "cdl" / f"{cell.name}.cdl",
                          cell.name, workdir=d)

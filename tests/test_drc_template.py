@@ -1,0 +1,96 @@
+"""The template-rules DRC on shapes the tests draw: each rule just inside its limit passes
+and just past it fails, on each side, and one failing item among passing ones fails."""
+
+import gdstk
+import pytest
+
+from uvkeep.signoff import drc_template
+from uvkeep.template import layer
+
+
+def _gds(tmp_path, shapes, name="T"):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = lib.new_cell(name)
+    for lay, (x0, y0, x1, y1) in shapes:
+        ln, dt = layer(lay)
+        c.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
+    p = tmp_path / f"{name}.gds"
+    lib.write_gds(str(p))
+    return p
+
+
+def _poly_contact(dx0=0, dx1=0, dy0=0, dy1=0, x=0):
+    """A poly contact at x with npc enclosing it by 100 nm, each side changed by d*."""
+    return [("poly", (x - 200, -200, x + 370, 370)), ("licon1", (x, 0, x + 170, 170)),
+            ("npc", (x - 100 - dx0, -100 - dy0, x + 270 + dx1, 270 + dy1))]
+
+
+def _diff_in(imp, d=(0, 0, 0, 0), x=0, kind="diff"):
+    """A diffusion (or tap) at x enclosed by `imp` by 125 nm, each side changed by d."""
+    return [(kind, (x, 0, x + 500, 400)),
+            (imp, (x - 125 - d[0], -125 - d[1], x + 625 + d[2], 525 + d[3]))]
+
+
+def _rules(tmp_path, shapes):
+    r = drc_template.run(_gds(tmp_path, shapes), "T")
+    assert r.error is None, r.summary()
+    return sorted({v[0].split(":")[0] for v in r.violations}), r
+
+
+def test_at_the_limits_passes(tmp_path):
+    shapes = (_poly_contact() + _diff_in("nsdm") + _diff_in("psdm", x=2000, kind="tap")
+              + [("li1", (0, 0, 170, 500)), ("li1_pin", (0, 0, 170, 500)),
+                 ("met1", (0, 0, 500, 480)), ("met1_pin", (0, 0, 500, 480))])
+    rules, r = _rules(tmp_path, shapes)
+    assert rules == [] and r.ok, r.summary()
+
+
+@pytest.mark.parametrize("side", range(4))
+def test_npc_enclosure_one_grid_short_each_side(tmp_path, side):
+    d = [0, 0, 0, 0]
+    d[side] = -5
+    rules, _ = _rules(tmp_path, _poly_contact(*d))
+    assert rules == ["npc.enc"]
+
+
+def test_npc_missing_fails(tmp_path):
+    rules, _ = _rules(tmp_path, [s for s in _poly_contact() if s[0] != "npc"])
+    assert rules == ["npc.enc"]
+
+
+@pytest.mark.parametrize("imp,kind", [("nsdm", "diff"), ("psdm", "diff"), ("nsdm", "tap"), ("psdm", "tap")])
+@pytest.mark.parametrize("side", range(4))
+def test_implant_enclosure_one_grid_short_each_side(tmp_path, imp, kind, side):
+    d = [0, 0, 0, 0]
+    d[side] = -5
+    rules, _ = _rules(tmp_path, _diff_in(imp, tuple(d), kind=kind))
+    assert rules == ["implant.enc"]
+
+
+def test_diffusion_without_implant_fails(tmp_path):
+    rules, _ = _rules(tmp_path, [("diff", (0, 0, 500, 400))])
+    assert rules == ["implant.enc"]
+
+
+@pytest.mark.parametrize("lay", ["li1", "met1"])
+@pytest.mark.parametrize("shift", [(5, 0), (-5, 0), (0, 5), (0, -5)])
+def test_pin_one_grid_off_its_drawing_fails(tmp_path, lay, shift):
+    dx, dy = shift
+    rules, _ = _rules(tmp_path, [(lay, (0, 0, 200, 600)),
+                                 (f"{lay}_pin", (dx, dy, 200 + dx, 600 + dy))])
+    assert rules == ["pin.drawn"]
+
+
+def test_one_bad_contact_among_good_ones_fails(tmp_path):
+    shapes = _poly_contact(x=0) + _poly_contact(x=2000) + _poly_contact(0, -5, 0, 0, x=4000)
+    rules, r = _rules(tmp_path, shapes)
+    assert rules == ["npc.enc"]
+    assert all(v[1][0] >= 4.0 for v in r.violations), r.summary()
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    assert not drc_template.run(tmp_path / "none.gds", "T").ok
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"garbage")
+    assert not drc_template.run(bad, "T").ok
+    assert not drc_template.run(_gds(tmp_path, _poly_contact()), "nokit_top").ok

@@ -76,7 +76,8 @@ and the tap cell `TAP_1` ties the nwell to VPWR and the substrate to VGND.
 
 ```
 uvkeep build                                 # build every cell and write every view (make library runs it)
-uvkeep drc FILE.gds --top CELL               # Magic full-style DRC and the kit's KLayout deck
+uvkeep drc FILE.gds --top CELL               # Magic full-style DRC, the kit's KLayout deck, and
+                                             # the template's rules neither deck checks here
 uvkeep lvs FILE.gds SCHEMATIC --cell CELL    # Magic extraction and netgen with the kit's set-up
 uvkeep kitcopy FILE.gds --top CELL           # KLayout XOR against every kit cell under PDK_ROOT
 uvkeep check-lef LEF [--gds FILE.gds]        # LEF against the layout and the regenerated LEF

@@ -1,5 +1,16 @@
 # Fault cases
 
+Each `*.patch` here is a deliberate test bug: its first lines say so and what it breaks.
+tests/test_faults.py (and tests/test_lef.py, tests/test_block.py for their own) apply each
+to a copy of the tree and require the named gate to fail with a verdict; the control patches
+(`*_at_rule`, `*_inside_tolerance`) must pass. The list is fixed and runs on every CI run.
+
+## remake.py
+
+Rewrites the patches whose context moves with the product (the DRC spacing patches and the
+halved Liberty delay): `.venv/bin/python tests/cases/faults/remake.py` after a change to
+INV_2's generator or a new characterisation.
+
 ## random_draws.py
 
 A review score, never a CI gate: run it at review with a new seed; survivors go on the
@@ -9,8 +20,8 @@ numpy's `default_rng(N)`: a drawn layer (diff, tap, poly, licon1, li1, mcon, met
 psdm, nwell, npc; uniform over those the cell has), one of its rectangles, and one mutation
 (delete; shift by 5 nm in x or y; grow or shrink one edge by 5 or 50 nm). Each draw gets its
 own folder under DIR (default a new folder in /tmp), two draws run at a time at most. Each
-draw runs Magic DRC and the KLayout deck on the product's two DRC contexts (the cell between
-TAP_1 cells: `_taps`; the abutment array: `_abut`) and LVS on the cell alone; when all of
+draw runs Magic DRC, the KLayout deck and the template-rules DRC on the product's two DRC
+contexts (the cell between TAP_1 cells: `_taps`; the abutment array: `_abut`) and LVS on the cell alone; when all of
 these pass it also runs the post-layout check. It prints the unmutated cell's verdicts first
 (no score unless all pass), then one line per draw: id, layer, mutation with the original
 box in nm, each gate's verdict (`pass`, `FAIL(n)` or `FAIL`, `ERROR` when the gate could not
