@@ -37,32 +37,23 @@ puts "UVK_WORST_HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"
 # left out here; the flow also reads check_setup's list below and leaves out only those.
 set supplies [need UVK_SUPPLY_PORTS]
 set unconstrained 0
-foreach port [all_outputs] {
-  set name [get_full_name $port]
-  if {[lsearch -exact $supplies $name] >= 0} { continue }
-  foreach kind {max min} {
-    set paths [find_timing_paths -to $port -path_delay $kind -unconstrained]
-    set checked 0
-    foreach p $paths { if {![$p is_unconstrained]} { set checked 1 } }
-    if {!$checked} {
-      puts "UVK_UNCONSTRAINED_PATH to $name ($kind)"
-      incr unconstrained
+proc report_unconstrained {ports dir word} {
+  foreach port $ports {
+    set name [get_full_name $port]
+    if {[lsearch -exact $::supplies $name] >= 0} { continue }
+    foreach kind {max min} {
+      set paths [find_timing_paths $dir $port -path_delay $kind -unconstrained]
+      set checked 0
+      foreach p $paths { if {![$p is_unconstrained]} { set checked 1 } }
+      if {!$checked} {
+        puts "UVK_UNCONSTRAINED_PATH $word $name ($kind)"
+        incr ::unconstrained
+      }
     }
   }
 }
-foreach port [all_inputs] {
-  set name [get_full_name $port]
-  if {[lsearch -exact $supplies $name] >= 0} { continue }
-  foreach kind {max min} {
-    set paths [find_timing_paths -from $port -path_delay $kind -unconstrained]
-    set checked 0
-    foreach p $paths { if {![$p is_unconstrained]} { set checked 1 } }
-    if {!$checked} {
-      puts "UVK_UNCONSTRAINED_PATH from $name ($kind)"
-      incr unconstrained
-    }
-  }
-}
+report_unconstrained [all_outputs] -to to
+report_unconstrained [all_inputs] -from from
 puts "UVK_UNCONSTRAINED $unconstrained"
 puts "UVK_CHECK_SETUP_BEGIN"
 check_setup -verbose

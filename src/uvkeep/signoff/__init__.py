@@ -51,6 +51,26 @@ def run_tool(cmd, cwd, log_name, timeout, env=None):
     return p.stdout
 
 
+def read_layout(gds, top):
+    """(klayout.db Layout, top Cell) of a GDS file; a missing or unreadable file, or one
+    without the top cell, raises CannotRun."""
+    try:
+        import klayout.db as kdb
+    except ImportError as e:
+        raise CannotRun(f"klayout.db not importable: {e}")
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CannotRun(f"GDS {gds} not found")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise CannotRun(f"GDS {gds} unreadable: {str(e).splitlines()[0]}")
+    if not ly.has_cell(top):
+        raise CannotRun(f"no cell {top} in {gds}")
+    return ly, ly.cell(top)
+
+
 @dataclass
 class DrcResult:
     """One DRC run: the deck, the top cell, the error count and the (rule, box) list."""

@@ -15,7 +15,7 @@ Enclosures are measured with the projection metric, as the rules are written.
 
 from pathlib import Path
 
-from uvkeep.signoff import CannotRun, DrcResult
+from uvkeep.signoff import CannotRun, DrcResult, read_layout
 from uvkeep.template import layer, template
 
 DECK = "template rules"
@@ -69,20 +69,9 @@ def check_layout(ly, top):
 
 
 def run(gds: Path, top: str, workdir=None) -> DrcResult:
-    import klayout.db as kdb
     res = DrcResult(DECK, top, None)
     try:
-        gds = Path(gds)
-        if not gds.is_file():
-            raise CannotRun(f"{gds} not found")
-        ly = kdb.Layout()
-        try:
-            ly.read(str(gds))
-        except Exception as e:
-            raise CannotRun(f"{gds} unreadable: {e}")
-        cell = ly.cell(top)
-        if cell is None:
-            raise CannotRun(f"{gds} has no cell {top}")
+        ly, cell = read_layout(gds, top)
         res.violations = check_layout(ly, cell)
         res.count = len(res.violations)
     except CannotRun as e:

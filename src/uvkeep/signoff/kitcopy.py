@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from uvkeep.signoff import CannotRun, run_dir
+from uvkeep.signoff import CannotRun, read_layout, run_dir
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
 DBU_UM = 0.001          # every region is brought to 1 nm before comparing
@@ -219,16 +219,8 @@ def _area_bounds(kly):
 
 def _scan(gds, top, kit_dirs, f, res, workdir):
     db = _db()
-    if not gds.is_file():
-        raise CannotRun(f"GDS {gds} not found")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise CannotRun(f"GDS {gds} unreadable: {str(e).splitlines()[0]}")
-    if not ly.has_cell(top):
-        raise CannotRun(f"no cell {top} in {gds}")
-    mine = _layer_regions(ly, ly.cell(top))
+    ly, top_cell = read_layout(gds, top)
+    mine = _layer_regions(ly, top_cell)
     areas = [r.area() for r in mine]
     if sum(areas) == 0:
         raise CannotRun(f"{top} has no shape on diff, poly, li1 or met1")
