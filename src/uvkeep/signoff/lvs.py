@@ -1,14 +1,16 @@
 """LVS: Magic extraction (mode lvs) against the CDL written as source, with netgen and the
 kit's set-up file (its W and L tolerance is 1%, compared after parallel fingers merge).
 
-netgen exits 0 whether or not the circuits match, so the verdict is read from its report and JSON: the last
-"Final result:" line says the circuits match uniquely, no "Property errors were found."
-line, and the JSON's last element has no bad nets, bad elements, property entries or
-unmatched pins. Two checks netgen cannot make are part of the gate:
+netgen exits 0 whether or not the circuits match, so the verdict is read from its report
+and JSON: the last "Final result:" line says the circuits match uniquely, no "Property
+errors were found." line, and the JSON's last element has no bad nets, bad elements,
+property entries or unmatched pins. Two checks netgen cannot make are part of the gate:
 - netgen matches top-level pins by name, so the schematic's .subckt port order is compared
   with the declared pin order (benches and the Verilog bind by order);
 - Magic joins labels of the same name, so a pin labelled on two pieces that do not touch
-  would still match: every label name must sit on one extracted node.
+  would still match: every label name must sit on one extracted node. The one exception is
+  a logic cell's well labels (WELL_TIES below); the tap cell, which makes that tie, gets
+  none.
 """
 
 import json
