@@ -94,3 +94,16 @@ def test_missing_or_garbled_input_fails(tmp_path):
     bad.write_bytes(b"garbage")
     assert not drc_template.run(bad, "T").ok
     assert not drc_template.run(_gds(tmp_path, _poly_contact()), "nokit_top").ok
+
+
+@pytest.mark.parametrize("overlap", [5, 50])
+@pytest.mark.parametrize("order", [0, 1])
+def test_implants_overlapping_fail(tmp_path, overlap, order):
+    imps = [("nsdm", (0, 0, 1000, 1000)), ("psdm", (1000 - overlap, 0, 2000, 1000))]
+    rules, _ = _rules(tmp_path, imps if order == 0 else imps[::-1])
+    assert rules == ["implant.overlap"]
+
+
+def test_implants_meeting_edge_to_edge_pass(tmp_path):
+    rules, r = _rules(tmp_path, [("nsdm", (0, 0, 1000, 1000)), ("psdm", (1000, 0, 2000, 1000))])
+    assert rules == [] and r.ok

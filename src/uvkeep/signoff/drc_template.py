@@ -9,7 +9,9 @@ klayout.db), found by the project's random fault draws:
   enclosure only inside areaid.core;
 - implant.enc: nsdm or psdm encloses each diffusion and tap by the template's
   implant_diff_enclosure, and no diffusion or tap lies outside both implants. Magic
-  derives the implants and the kit's deck has no such enclosure rule.
+  derives the implants and the kit's deck has no such enclosure rule;
+- implant.overlap: nsdm and psdm meet edge to edge and never overlap (the template's
+  implant edges), also where no diffusion lies under them.
 Enclosures are measured with the projection metric, as the rules are written.
 """
 
@@ -58,6 +60,7 @@ def check_layout(ly, top):
     add(f"npc.enc: npc encloses poly contact by < {R['licon_npc_enclosure']} nm",
         rg["npc"].enclosing_check(polycon, enc, metrics=kdb.Metrics.Projection).polygons())
 
+    add("implant.overlap: nsdm overlaps psdm", rg["nsdm"] & rg["psdm"])
     implants = rg["nsdm"] + rg["psdm"]
     add("implant.enc: diffusion or tap outside nsdm and psdm", active - implants)
     enc = int(round(R["implant_diff_enclosure"] * nm))
