@@ -60,11 +60,6 @@ def run_cli(args, tree=None, timeout=1800):
                           timeout=timeout)
 
 
-@pytest.fixture
-def tmp_tree(tmp_path):
-    return tmp_path
-
-
 # A test case that fails stays in as a listed miss (specification 7.2): a failing case
 # whose id is in the `misses` group of the list of unmet figures is reported as a miss and
 # does not fail CI; a listed case that passes fails, so that the list is kept true.

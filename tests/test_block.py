@@ -34,6 +34,11 @@ def test_block_drc_magic(block):
     assert r is not None and r.ok and r.count == 0, block.summary()
 
 
+def test_block_drc_template(block):
+    r = block.drc.get("template")
+    assert r is not None and r.ok and r.count == 0, block.summary()
+
+
 def test_block_drc_klayout(block):
     r = block.drc.get("klayout")
     assert r is not None and r.ok and r.count == 0, block.summary()
@@ -66,7 +71,7 @@ def test_block_passes(block):
 def test_stage_wall_times_reported(block):
     names = [n for n, _ in block.times]
     for want in ("openroad detailed_route", "openroad total", "merge gds (magic)", "drc magic",
-                 "drc klayout", "lvs", *[f"sta {p['corner']}" for p in flow.corner_plan()]):
+                 "drc klayout", "drc template", "lvs", *[f"sta {p['corner']}" for p in flow.corner_plan()]):
         assert want in names, names
     assert all(s >= 0 for _, s in block.times)
     assert "wall time per stage" in block.summary()

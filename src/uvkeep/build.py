@@ -42,12 +42,11 @@ def regenerated_views_dir():
     return BUILD_DIR / "library"
 
 
-def build_library(cells=None, jobs=2, commit_views=False):
-    """Build every cell and view; returns {stage: seconds}."""
+def build_library(jobs=2, commit_views=False):
+    """Build every cell and view (the library is built whole: every view holds every
+    cell); returns {stage: seconds}."""
     from uvkeep import arrays
     from uvkeep.views import datasheet, lef, liberty, report, verilog
-    if cells and set(cells) != set(CELLS):
-        raise ValueError("the library is built whole: every view holds every cell")
     times = {}
     out = regenerated_views_dir()
 

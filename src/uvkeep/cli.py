@@ -8,8 +8,7 @@ from pathlib import Path
 
 def _cmd_build(a):
     from uvkeep import build
-    times = build.build_library(cells=a.cells or None, jobs=a.jobs,
-                                commit_views=a.commit_views)
+    times = build.build_library(jobs=a.jobs, commit_views=a.commit_views)
     print("build: wall time " + ", ".join(f"{k} {v:.1f} s" for k, v in times.items()))
     return 0
 
@@ -92,7 +91,6 @@ def main(argv=None):
     sub = p.add_subparsers(dest="cmd", required=True)
 
     s = sub.add_parser("build", help="build every cell and write every view")
-    s.add_argument("--cells", nargs="*")
     s.add_argument("--jobs", type=int, default=2)
     s.add_argument("--commit-views", action="store_true",
                    help="also rewrite the committed views in library/")

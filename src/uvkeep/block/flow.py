@@ -33,6 +33,7 @@ FILL_CELL = "FILL_1"
 # diffusion within about 12 um of a tap even in the block's short rows.
 TAP_DISTANCE_UM = 6
 TIMEOUT_S = 1800          # a hung tool fails the flow
+DRC_DECKS = ("magic", "klayout", "template")   # the DRC of 4.3, as for the cells
 
 
 def lib_path(corner):
@@ -162,7 +163,7 @@ class BlockResult:
             p.append("detailed route DRC count missing")
         elif self.route_drc:
             p.append(f"detailed route left {self.route_drc} DRC violation(s)")
-        for deck in ("magic", "klayout"):
+        for deck in DRC_DECKS:
             r = self.drc.get(deck)
             if r is None:
                 p.append(f"DRC {deck}: did not run")
@@ -179,7 +180,7 @@ class BlockResult:
         lines = [f"block {self.top} ({self.stages} {CHAIN_CELL} stages), run folder "
                  f"{self.run_dir}: {'PASS' if self.ok else 'FAIL'}",
                  f"  detailed route DRC violations: {self.route_drc}"]
-        for deck in ("magic", "klayout"):
+        for deck in DRC_DECKS:
             r = self.drc.get(deck)
             lines.append(f"  DRC {deck}: " + (r.summary().strip().replace("\n", "\n    ")
                                               if r is not None else "did not run"))
@@ -475,13 +476,13 @@ def run(stages=16, workdir=None, cell_lef=None, site_lef=None, cell_gds=None, pl
         res.problems.append(f"GDS merge failed (exit {rc}); see {run_dir / 'merge.log'}")
         return _finish(res)
 
-    # Sign-off: both DRC decks, LVS against the routed netlist.
+    # Sign-off: the DRC decks, LVS against the routed netlist.
     def drc(deck):
         from importlib import import_module
         mod = import_module(f"uvkeep.signoff.drc_{deck}")
         res.drc[deck] = mod.run(merged, top, workdir=run_dir / f"drc_{deck}")
-    timed("drc magic", lambda: drc("magic"))
-    timed("drc klayout", lambda: drc("klayout"))
+    for deck in DRC_DECKS:
+        timed(f"drc {deck}", lambda deck=deck: drc(deck))
 
     def lvs():
         from uvkeep.signoff import lvs as lvsmod

@@ -1,0 +1,1 @@
+"""uvkeep's laygo2 technology."""

@@ -6,11 +6,12 @@ grids, on the project's own 12-track template (4.08 um rows, a 0.46 um site), an
 the views of each cell. The library it is building toward serves precharge half-buffer
 (PCHB) pipelines: domino evaluate blocks with keepers, Muller C-elements and a mutex. Built
 so far are the cells INV_2, TAP_1 and FILL_1, with their CDL, GDS, LEF, Liberty at
-tt_025C_1v80 and ss_100C_1v60, and Verilog; their sign-off gates (DRC with Magic and with
-the kit's KLayout deck, LVS with netgen, the post-extraction check, LEF and Liberty
-consistency, the XOR against the kit's cells); and a block of 16 INV_2 stages placed and
-routed with TAP_1 and FILL_1. Everything the specification asks for that is not built yet
-is on the list of unmet figures: `uvkeep unmet` prints it.
+tt_025C_1v80 and ss_100C_1v60, Verilog and datasheets; their sign-off gates (DRC with
+Magic, with the kit's KLayout deck and with the template's own rules that neither deck
+checks here, LVS with netgen, the post-extraction check, LEF and Liberty consistency, the
+XOR against the kit's cells); the faults those gates must catch; and a block of 16 INV_2
+stages placed and routed with TAP_1 and FILL_1. Everything the specification asks for that
+is not built yet is on the list of unmet figures: `uvkeep unmet` prints it.
 
 ## Set-up on a fresh machine
 
@@ -99,8 +100,10 @@ file or report section counts as a failure).
 - `src/uvkeep/tech`: the laygo2 technology.
 - `src/uvkeep/cells`: one generator per cell, and the cell manifest (`__init__.py`).
 - `src/uvkeep/cdl`: the CDL schematics, written as source.
-- `src/uvkeep/views`: the view writers (GDS, LEF, Liberty, Verilog).
-- `src/uvkeep/signoff`: the sign-off gates (DRC, LVS, post-extraction, kit-copy XOR, STA read).
+- `src/uvkeep/views`: the view writers (GDS, LEF, Liberty, Verilog, report, datasheet).
+- `src/uvkeep/signoff`: the sign-off gates (DRC with Magic, the KLayout deck and the
+  template's rules; LVS; post-extraction; kit-copy XOR; STA read).
+- `src/uvkeep/arrays.py`: the DRC contexts (each cell between tap cells, the abutment array).
 - `src/uvkeep/char`: the ngspice characterisation benches.
 - `src/uvkeep/block`: the routed-block flow (OpenROAD, Magic merge, DRC, LVS, OpenSTA).
 - `src/uvkeep/unmet.yaml`: the list of unmet figures; `src/uvkeep/unmet.py` reads and prints it.
