@@ -221,24 +221,23 @@ def test_height_tracks_pitch_together():
 @pytest.mark.parametrize("path", ["frame", "frame.rails", "frame.pins", "devices", "rules",
                                   "frame.tap", "manufacturing_grid_nm", "devices.keeper", "frame.height"])
 def test_template_with_a_key_removed_fails(path):
-    t = copy.deepcopy(template())
+    assert problems(_without(template(), path), values()) != []
+
+
+def _without(tree, path):
+    """A deep copy of tree with the key at dotted path removed."""
+    t = copy.deepcopy(tree)
     d = t
     *head, last = path.split(".")
     for k in head:
         d = d[k]
     del d[last]
-    assert problems(t, values()) != []
+    return t
 
 
 @pytest.mark.parametrize("vpath", ["template", "template.devices", "template.min_l_um", "template.rails"])
 def test_values_with_a_key_removed_fails(vpath):
-    v = copy.deepcopy(values())
-    d = v
-    *head, last = vpath.split(".")
-    for k in head:
-        d = d[k]
-    del d[last]
-    assert problems(template(), v) != []
+    assert problems(template(), _without(values(), vpath)) != []
 
 
 @pytest.mark.parametrize("garbled", [None, "a string", [], {"template": None}])
