@@ -266,20 +266,14 @@ def test_garbled_lef_fails(tmp_path, garble):
     assert not r.ok, r.summary()
 
 
-def test_macro_removed_fails(tmp_path):
-    t = lef.CELL_LEF.read_text()
-    p = tmp_path / "m.lef"
-    p.write_text(re.sub(r"^MACRO TAP_1\n.*?^END TAP_1\n", "", t, flags=re.M | re.S))
+@pytest.mark.parametrize("block,message", [
+    (r"^MACRO TAP_1\n.*?^END TAP_1\n", "TAP_1: layout cell has no MACRO"),
+    (r"^  PIN Y\n.*?^  END Y\n", "INV_2: layout pin Y has no LEF PIN")])
+def test_macro_or_pin_removed_fails(tmp_path, block, message):
+    p = tmp_path / "cut.lef"
+    p.write_text(re.sub(block, "", lef.CELL_LEF.read_text(), flags=re.M | re.S))
     r = lef.check(p)
-    assert not r.ok and "TAP_1: layout cell has no MACRO" in r.summary(), r.summary()
-
-
-def test_one_pin_removed_fails(tmp_path):
-    t = lef.CELL_LEF.read_text()
-    p = tmp_path / "p.lef"
-    p.write_text(re.sub(r"^  PIN Y\n.*?^  END Y\n", "", t, flags=re.M | re.S))
-    r = lef.check(p)
-    assert not r.ok and "INV_2: layout pin Y has no LEF PIN" in r.summary(), r.summary()
+    assert not r.ok and message in r.summary(), r.summary()
 
 
 def test_first_difference_is_printed(tmp_path):

@@ -346,18 +346,12 @@ def test_postlayout_one_wrong_sample_fails(corner, sample):
 
 
 @pytest.mark.parametrize("corner", list(VDD))
-def test_postlayout_level_limit_high_side(corner):
+@pytest.mark.parametrize("sample,inside,past", [(0, 0.91, 0.89), (1, 0.09, 0.11)],
+                         ids=["high side", "low side"])
+def test_postlayout_level_limit(corner, sample, inside, past):
     v = VDD[corner]
-    assert postlayout.logic_verdict(EXPECTED, measured({(corner, 0): 0.91 * v}), VDD, ["Y"]) == []
-    bad = postlayout.logic_verdict(EXPECTED, measured({(corner, 0): 0.89 * v}), VDD, ["Y"])
-    assert len(bad) == 1 and "from its rail" in bad[0]
-
-
-@pytest.mark.parametrize("corner", list(VDD))
-def test_postlayout_level_limit_low_side(corner):
-    v = VDD[corner]
-    assert postlayout.logic_verdict(EXPECTED, measured({(corner, 1): 0.09 * v}), VDD, ["Y"]) == []
-    bad = postlayout.logic_verdict(EXPECTED, measured({(corner, 1): 0.11 * v}), VDD, ["Y"])
+    assert postlayout.logic_verdict(EXPECTED, measured({(corner, sample): inside * v}), VDD, ["Y"]) == []
+    bad = postlayout.logic_verdict(EXPECTED, measured({(corner, sample): past * v}), VDD, ["Y"])
     assert len(bad) == 1 and "from its rail" in bad[0]
 
 
@@ -420,12 +414,6 @@ def test_worst_rail_deviation_both_orders():
     b = {"tt": {"s0_y": 0.02, "s1_y": 1.9}}
     assert postlayout.worst_rail_deviation(a, vdd)["tt"] == pytest.approx(0.05)
     assert postlayout.worst_rail_deviation(b, vdd)["tt"] == pytest.approx(0.05)
-
-
-def test_largest_current_both_orders():
-    a = {"tt": {"i_vpwr": -3e-10, "i_vgnd": 1e-12}, "ss": {"i_vpwr": 2e-10, "i_vgnd": 0.0}}
-    b = {"ss": {"i_vgnd": 1e-12, "i_vpwr": 2e-10}, "tt": {"i_vgnd": 0.0, "i_vpwr": -3e-10}}
-    assert postlayout.largest_current(a) == postlayout.largest_current(b) == pytest.approx(3e-10)
 
 
 # ---------------------------------------------------------------- benches

@@ -13,11 +13,6 @@ from uvkeep.views import gds
 TAP = "TAP_1"
 
 
-def _width_um(cell):
-    (x0, _), (x1, _) = cell.bounding_box()
-    return x1 - x0
-
-
 def _cell_width(c):
     """Width from the prBoundary (the frame), in um."""
     ln, dt = gds.layer("prbnd")

@@ -233,12 +233,6 @@ def dc_verdict(measured, corner_names, bound=DC_CURRENT_BOUND_A):
     return bad
 
 
-def largest_current(measured):
-    """The largest supply current magnitude over all corners (None when there is none)."""
-    vals = [abs(v) for m in measured.values() for k, v in m.items() if k.startswith("i_")]
-    return max(vals) if vals else None
-
-
 # ---------------------------------------------------------------- the gate
 
 @dataclass

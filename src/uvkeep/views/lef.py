@@ -306,19 +306,14 @@ def _write(s, out_path):
     return out_path
 
 
-def write(gds_paths_or_cells, out_path=CELL_LEF):
+def write(gds_paths_or_cells, out_path):
     """Write the cell LEF of the given layouts."""
     return _write(text(gds_paths_or_cells), out_path)
 
 
-def write_tech(out_path=TECH_LEF):
+def write_tech(out_path):
     """Write the technology LEF fragment."""
     return _write(tech_text(), out_path)
-
-
-def write_library(gds=None):
-    """Write both committed LEF files (cells built from source unless GDS is given)."""
-    return write_tech(TECH_LEF), write(gds if gds else list(manifest.CELLS), CELL_LEF)
 
 
 # ----------------------------------------------------------------------------- reading
