@@ -45,6 +45,11 @@ CELLS = {
         Cell("INV_2", "inv_2", ("A", "Y", "VPWR", "VGND"),
              {"A": "input", "Y": "output", **_SUPPLY}, {"Y": "!A"}, drive=2,
              title="inverter, drive 2", kit_equivalent="sky130_fd_sc_hd__inv_2"),
+        # A state-holding cell: Y rises when A and B are high, falls when both are low,
+        # holds otherwise; no combinational `function`.
+        Cell("C2_1", "c2_1", ("A", "B", "Y", "VPWR", "VGND"),
+             {"A": "input", "B": "input", "Y": "output", **_SUPPLY}, {}, drive=1,
+             title="2-input Muller C-element", kit_equivalent="sky130_fd_sc_hd__maj3_1"),
         Cell("TAP_1", "tap_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="tap",
              title="well tap: nwell tied to VPWR, substrate tied to VGND; no devices",
              kit_equivalent="sky130_fd_sc_hd__tapvpwrvgnd_1"),

@@ -41,6 +41,11 @@ def _rect(layer, x0, y0, x1, y1, purpose="drawing", netname=None):
                      layer=[layer, purpose], netname=netname)
 
 
+def rect(layer, x0, y0, x1, y1):
+    """A drawn rectangle on a kit layer of the template file (a cell's own wire or pad)."""
+    return _rect(layer, x0, y0, x1, y1)
+
+
 def _pin(name, layer, x0, y0, x1, y1):
     return lphy.Pin(xy=[[snap(x0), snap(y0)], [snap(x1), snap(y1)]],
                     layer=[layer, "drawing"], netname=name)
@@ -56,14 +61,25 @@ def _vinst(cellname, elements, pins, size, name=None, shape=None, pitch=None,
 
 # --- transistor rows --------------------------------------------------------------------
 
-def mos_geometry(nf, w):
-    """x positions of a row of nf fingers (diffusion centred in a whole number of sites)."""
+def mos_geometry(nf, w, sites=None, flush=None):
+    """x positions of a row of nf fingers: the diffusion centred in the least whole number
+    of sites, or in `sites` sites when given; flush "right" puts it against the right edge
+    margin instead (so that the left sites are free for a pin track)."""
     lic, enc, lg = R["licon"], R["licon_diff_enclosure"], R["licon_gate_space"]
     L = T["devices"]["min_l"]
     raw = 2 * enc + (nf + 1) * lic + nf * (L + 2 * lg)
-    sites = math.ceil((raw + 2 * F["diff_edge_margin"]) / SITE)
+    least = math.ceil((raw + 2 * F["diff_edge_margin"]) / SITE)
+    if sites is None:
+        sites = least
+    elif sites < least:
+        raise ValueError(f"{nf} fingers need {least} sites, not {sites}")
     width = sites * SITE
-    x0 = snap((width - raw) / 2)
+    if flush is None:
+        x0 = snap((width - raw) / 2)
+    elif flush == "right":
+        x0 = width - F["diff_edge_margin"] - raw
+    else:
+        raise ValueError(f"flush {flush!r} is not None or 'right'")
     cols, gates = [], []
     x = x0 + enc
     for i in range(nf + 1):
@@ -88,7 +104,11 @@ def licon_stack(y0, y1):
 
 
 def _mos_params(params, kind):
-    p = {"nf": 1, "w": T["devices"]["min_w"], "rail_cols": None, "gate_to": None}
+    # sites, flush: placement of the diffusion (mos_geometry); contact_cols: the source/drain
+    # columns that get licons and li1 (default all; a column shared inside a series stack
+    # needs none).
+    p = {"nf": 1, "w": T["devices"]["min_w"], "rail_cols": None, "gate_to": None,
+         "sites": None, "flush": None, "contact_cols": None}
     p.update(params or {})
     if p["rail_cols"] is None:           # sources (even columns) strapped to the rail
         p["rail_cols"] = list(range(0, p["nf"] + 1, 2))
@@ -100,7 +120,7 @@ def _mos_params(params, kind):
 
 def _mos_elements(p):
     kind, nf, w = p["kind"], p["nf"], p["w"]
-    g = mos_geometry(nf, w)
+    g = mos_geometry(nf, w, p["sites"], p["flush"])
     if kind == "nmos":
         dy0, dy1 = F["ndiff_bottom"], F["ndiff_bottom"] + w
         rail_y = 0
@@ -112,6 +132,8 @@ def _mos_elements(p):
     lic_ys = licon_stack(dy0, dy1)
     li_enc = R["li_licon_enclosure_one_side"]
     for j, (cx0, cx1) in enumerate(g["cols"]):
+        if p["contact_cols"] is not None and j not in p["contact_cols"]:
+            continue
         for k, (ly0, ly1) in enumerate(lic_ys):
             el[f"licon_{j}_{k}"] = _rect("licon1", cx0, ly0, cx1, ly1)
         ly0, ly1 = lic_ys[0][0] - li_enc, lic_ys[-1][1] + li_enc
@@ -135,7 +157,8 @@ def _mos_elements(p):
 
 def _make_mos_template(kind):
     def bbox(params):
-        g = mos_geometry(params["nf"], params["w"])
+        p = _mos_params(params, kind)
+        g = mos_geometry(p["nf"], p["w"], p["sites"], p["flush"])
         return np.array([[0, 0], [g["width"], HEIGHT]])
 
     def pins(params):
@@ -164,13 +187,18 @@ def _polycon_elements(p):
     el["strap"] = _rect("poly", p["x0"], cy - h - enc1, p["x1"], cy + h + enc1)
     el["licon"] = _rect("licon1", cx - h, cy - h, cx + h, cy + h)
     n = R["licon_npc_enclosure"]
-    el["npc"] = _rect("npc", cx - h - n, cy - h - n, cx + h + n, cy + h + n)
+    if p.get("npc", True):          # False: the cell draws one npc over all its contacts
+        el["npc"] = _rect("npc", cx - h - n, cy - h - n, cx + h + n, cy + h + n)
     li = R["li_licon_enclosure_one_side"]
     px0 = min(p.get("pad_x0", cx - h), cx - h)
     px1 = max(p.get("pad_x1", cx + h), cx + h)
-    py1 = max(p.get("pad_y1", cy + h + li), cy + h + li)
-    el["pad"] = _rect("li1", px0, cy - h - li, px1, py1)
-    pins["pad"] = _pin("pad", "li1", px0, cy - h - li, px1, py1)
+    py0 = min(p.get("pad_y0", cy - h - li), cy - h)
+    py1 = max(p.get("pad_y1", cy + h + li), cy + h)
+    if not ((px1 - px0 >= lic + 2 * li) or (py1 - py0 >= lic + 2 * li)):
+        raise ValueError("li1 pad encloses the licon by less than "
+                         "li_licon_enclosure_one_side on both pairs of sides")
+    el["pad"] = _rect("li1", px0, py0, px1, py1)
+    pins["pad"] = _pin("pad", "li1", px0, py0, px1, py1)
     return el, pins
 
 
