@@ -214,6 +214,84 @@ def test_lef_pin_moved(tmp_path):
     _passes(run_cli(["check-lef", copied_tree(tmp_path / "good") / "library/lef/uvkeep.lef"]))
 
 
+# ---------------------------------------------------------------- C2_1
+
+C2_CONTEXT = "C2_1_between_taps"
+
+
+@pytest.mark.parametrize("deck", ["magic", "klayout"])
+def test_c2_drc_spacing_cut(tmp_path, deck):
+    """C2_1's feedback line (li1, net Y) 5 nm lower, 0.165 um above the B line (x 0.86 to
+    2.05 um, y 1.815 to 1.98 um in C2_1): each deck on its own reports li.3 there. C2_1 sits
+    after one TAP_1 (0.46 um) in its context. The undamaged copy, whose two lines lie at
+    exactly the li1 spacing, passes the same deck."""
+    r = _drc(patched_tree(tmp_path / "bad", "c2_drc_spacing_cut"), deck, C2_CONTEXT)
+    _fails(r, "li.3")
+    boxes = _boxes(r.stdout, "li.3")
+    if deck == "klayout":       # the deck reports in the coordinates of the cell C2_1
+        assert "(in cell C2_1, its own coordinates)" in r.stdout, r.stdout
+        lo, hi = 0.70, 2.20
+    else:
+        lo, hi = 1.10, 2.75
+    assert boxes and all(lo <= b[0] and b[2] <= hi and 1.75 <= b[1] and b[3] <= 2.05
+                         for b in boxes), r.stdout
+    _passes(_drc(copied_tree(tmp_path / "good"), deck, C2_CONTEXT))
+
+
+def test_c2_lvs_contact_removed(tmp_path):
+    """The one licon of C2_1's nfet column d6 removed: the feedback stack's inner node xn
+    loses the B finger's drain, and netgen names xn among the nets that do not match."""
+    _fails(_lvs(patched_tree(tmp_path / "bad", "c2_lvs_contact_removed"), "C2_1"),
+           "netgen: Final result: Netlists do not match.",
+           "net group(s) do not match: layout nets ", " vs schematic nets xn")
+    _passes(_lvs(copied_tree(tmp_path / "good"), "C2_1"))
+
+
+C2_LVS_ALONE = {  # patch: words of the verdict
+    "c2_lvs_pfet_width_past_tolerance": ["netgen: Property errors were found.",
+                                         "netgen property mismatch: sky130_fd_pr__pfet_01v8",
+                                         "MP0: w layout 1.2 vs schematic 1.215"],
+    "c2_lvs_ports_swapped": [".subckt C2_1 ports B A Y VPWR VGND differ from the declared "
+                             "order A B Y VPWR VGND"],
+}
+
+
+@pytest.mark.parametrize("patch", list(C2_LVS_ALONE))
+def test_c2_lvs_alone_catches(tmp_path, patch):
+    """LVS fails the damaged C2_1 naming the damage (for the width: that one device, no
+    other), every DRC deck stays clean on it, and the undamaged copy passes LVS."""
+    bad = patched_tree(tmp_path / "bad", patch)
+    r = _lvs(bad, "C2_1")
+    _fails(r, *C2_LVS_ALONE[patch])
+    if patch == "c2_lvs_pfet_width_past_tolerance":
+        assert r.stdout.count("netgen property mismatch:") == 1, r.stdout
+    for deck in DECKS:
+        _passes(_drc(bad, deck, C2_CONTEXT))
+    _passes(_lvs(copied_tree(tmp_path / "good"), "C2_1"))
+
+
+def test_c2_lvs_width_inside_tolerance(tmp_path):
+    """The control: the same pfet's W written 10 nm wider, 0.83% off, inside netgen's 1%:
+    LVS passes."""
+    _passes(_lvs(patched_tree(tmp_path, "c2_lvs_pfet_width_inside_tolerance"), "C2_1"))
+
+
+def test_c2_lef_pin_moved(tmp_path):
+    """C2_1's pin A written one pin pitch (0.34 um) up, off its li1 shape: check-lef names
+    the pin, its rectangle and the area off the layout's shape, for that pin alone; the
+    committed LEF passes."""
+    tree = patched_tree(tmp_path / "bad", "c2_lef_pin_moved")
+    out = tree / "faulty.lef"
+    r = run_python(tree, "from uvkeep.cells import CELLS\nfrom uvkeep.views import lef\n"
+                         f"lef.write(list(CELLS), {str(out)!r})\n")
+    assert r.returncode == 0, r.stderr
+    r = run_cli(["check-lef", out])
+    _fails(r, "C2_1: pin A li1 RECT 1.29 1.445 2.615 1.615 lies off the layout's A shape")
+    pins = set(re.findall(r"^  (\S+): pin (\S+) ", r.stdout, re.M))
+    assert pins == {("C2_1", "A")}, r.stdout
+    _passes(run_cli(["check-lef", copied_tree(tmp_path / "good") / "library/lef/uvkeep.lef"]))
+
+
 # ---------------------------------------------------------------- a missing tool is no catch
 
 @pytest.mark.parametrize("patch,gate,tool", [

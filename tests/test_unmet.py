@@ -130,12 +130,15 @@ def test_built_cell_check_catches_a_listed_built_cell(tmp_path):
 FAULTS = {
     "a spacing cut below its rule": {"tests": ["test_drc_spacing_cut[magic]", "test_drc_spacing_cut[klayout]",
                                                "test_drc_spacing_at_rule[magic]",
-                                               "test_drc_spacing_at_rule[klayout]"]},
-    "the only contact of a node removed": {"tests": ["test_lvs_contact_removed"]},
+                                               "test_drc_spacing_at_rule[klayout]",
+                                               "test_c2_drc_spacing_cut[magic]",
+                                               "test_c2_drc_spacing_cut[klayout]"]},
+    "the only contact of a node removed": {"tests": ["test_lvs_contact_removed",
+                                                     "test_c2_lvs_contact_removed"]},
     "the two inputs of an asymmetric cell swapped": {"unmet": "fault:c2p1-inputs-swapped"},
     "an inner node cut": {"unmet": "fault:dor8cf-inner-node-cut"},
     "MUTEX2_1: the filter's only contact removed": {"unmet": "fault:mutex-filter-contact-removed"},
-    "a LEF pin moved off its shape": {"tests": ["test_lef_pin_moved"]},
+    "a LEF pin moved off its shape": {"tests": ["test_lef_pin_moved", "test_c2_lef_pin_moved"]},
     "a Liberty delay halved": {"tests": ["test_liberty_delay_halved"]},
     "one device's W or L just past the LVS tolerance": {
         "tests": ["test_lvs_alone_catches[lvs_width_past_tolerance]",
@@ -144,8 +147,11 @@ FAULTS = {
                   "test_lvs_alone_catches[lvs_length_past_tolerance]",
                   "test_lvs_alone_catches[lvs_length_one_device]",
                   "test_lvs_width_inside_tolerance[lvs_width_inside_tolerance]",
-                  "test_lvs_width_inside_tolerance[lvs_width_inside_tolerance_narrow]"]},
-    "two ports swapped in a CDL subcircuit line": {"tests": ["test_lvs_alone_catches[lvs_ports_swapped]"]},
+                  "test_lvs_width_inside_tolerance[lvs_width_inside_tolerance_narrow]",
+                  "test_c2_lvs_alone_catches[c2_lvs_pfet_width_past_tolerance]",
+                  "test_c2_lvs_width_inside_tolerance"]},
+    "two ports swapped in a CDL subcircuit line": {"tests": ["test_lvs_alone_catches[lvs_ports_swapped]",
+                                                             "test_c2_lvs_alone_catches[c2_lvs_ports_swapped]"]},
 }
 
 

@@ -1,5 +1,6 @@
 """Rewrite the fault patches whose context moves with the product: the DRC spacing patches
-(their line of inv_2.py) and the Liberty patches (a halved delay, a halved rise_power table,
+(their line of inv_2.py), C2_1's layout faults (a line of c2_1.py, its CDL or the LEF
+writer) and the Liberty patches (a halved delay, a halved rise_power table,
 a doubled pin capacitance, swapped leakage states: figures of the committed Liberty file,
 which change whenever the layout is re-characterised). Run it after such a change:
 
@@ -112,6 +113,41 @@ def liberty_leakage_states_swapped():
     _write("liberty_leakage_states_swapped", TYPICAL, old, new)
 
 
+C2_1 = "src/uvkeep/cells/c2_1.py"
+
+
+def _edit(name, rel, pattern, repl):
+    """Rewrite patch `name` from one regex edit of file `rel` (found exactly once)."""
+    old = (REPO / rel).read_text()
+    new, n = re.subn(pattern, repl, old, count=0, flags=re.M)
+    if n != 1:
+        sys.exit(f"{name}: the line to edit in {rel} was found {n} times, not once")
+    _write(name, rel, old, new)
+
+
+def c2_faults():
+    """C2_1's layout faults: each edits one line of the generator, the CDL or the LEF
+    writer."""
+    _edit("c2_drc_spacing_cut", C2_1,
+          r'^(\s+wire\("Y_feedback", "li1", yx0, lv\["Y"\] - lw / 2)(,)',
+          r"\1 - 5\2")
+    _edit("c2_lvs_contact_removed", C2_1,
+          r'^(    dsn\.place\(inst=n, grid=pg, mn=\[0, 0\]\)\n)',
+          r'\1    del n.native_elements[f"licon_{COL_X[-1]}_0"]\n')
+    for name, w in (("c2_lvs_pfet_width_past_tolerance", "1.215"),
+                    ("c2_lvs_pfet_width_inside_tolerance", "1.21")):
+        _edit(name, "src/uvkeep/cdl/C2_1.cdl",
+              r"^(XMP0 Y zn VPWR VPWR sky130_fd_pr__pfet_01v8 W=)1\.2( L=0\.15)$", rf"\g<1>{w}\2")
+    _edit("c2_lvs_ports_swapped", "src/uvkeep/cdl/C2_1.cdl",
+          r"^\.SUBCKT C2_1 A B Y VPWR VGND$", ".SUBCKT C2_1 B A Y VPWR VGND")
+    _edit("c2_lef_pin_moved", "src/uvkeep/views/lef.py",
+          r"^(\s+)out \+= \[_rect_line\(r\) for r in _rects_of\(lay\.pins\[p\]\[lname\]\)\]$",
+          r"\1rects = _rects_of(lay.pins[p][lname])\n"
+          r'\1if lay.name == "C2_1" and p == "A":\n'
+          r"\1    rects = [(x0, y0 + 340, x1, y1 + 340) for x0, y0, x1, y1 in rects]\n"
+          r"\1out += [_rect_line(r) for r in rects]")
+
+
 if __name__ == "__main__":
     drc_pad("drc_spacing_cut", 440)
     drc_pad("drc_spacing_at_rule", 435)
@@ -119,3 +155,4 @@ if __name__ == "__main__":
     liberty_rise_power_halved()
     liberty_pin_capacitance_doubled()
     liberty_leakage_states_swapped()
+    c2_faults()

@@ -4,12 +4,15 @@ Each `*.patch` here is a deliberate test bug: its first lines say so and what it
 tests/test_faults.py (and tests/test_lef.py, tests/test_block.py and
 tests/test_liberty_faults.py for their own) apply each to a copy of the tree and require the
 named gate to fail with a verdict; the control patches (`*_at_rule`, `*_inside_tolerance`)
-must pass. The list is fixed and runs on every CI run.
+must pass. The list is fixed and runs on every CI run. The `c2_*` patches plant the same
+layout faults in C2_1 (its CDL, generator or LEF writer); C2_1's W fault is written in the
+CDL, since one finger of its shared diffusion cannot be widened alone without breaking a
+DRC rule.
 
 ## remake.py
 
-Rewrites the patches whose context moves with the product (the DRC spacing patches and the
-Liberty patches: a halved delay, a halved rise_power table, a doubled pin capacitance,
+Rewrites the patches whose context moves with the product (the DRC spacing patches, the
+`c2_*` patches of C2_1 and the Liberty patches: a halved delay, a halved rise_power table, a doubled pin capacitance,
 swapped leakage states): `.venv/bin/python tests/cases/faults/remake.py` after a change to
 INV_2's generator or a new characterisation.
 
