@@ -205,7 +205,7 @@ def test_lef_pin_moved(tmp_path):
     tree = patched_tree(tmp_path / "bad", "lef_pin_moved")
     out = tree / "faulty.lef"
     r = run_python(tree, "from uvkeep.views import lef\n"
-                         f"lef.write(['INV_2', 'TAP_1', 'FILL_1'], {str(out)!r})\n")
+                         f"lef.write(['INV_2', 'C2_1', 'TAP_1', 'FILL_1'], {str(out)!r})\n")
     assert r.returncode == 0, r.stderr
     r = run_cli(["check-lef", out])
     _fails(r, "INV_2: pin A li1 RECT 0.605 ", "lies off the layout's A shape")

@@ -174,13 +174,13 @@ def test_rectangles_of_shapes():
 @pytest.fixture(scope="module")
 def cell_gds(tmp_path_factory):
     """The cells' GDS, built from source once for this module."""
-    return lef.build_gds(["INV_2", "TAP_1", "FILL_1"], tmp_path_factory.mktemp("lef_gds"))
+    return lef.build_gds(["INV_2", "C2_1", "TAP_1", "FILL_1"], tmp_path_factory.mktemp("lef_gds"))
 
 
 def test_committed_cell_lef_matches_layout():
     r = lef.check(lef.CELL_LEF)            # cells rebuilt from source
     assert r.ok, r.summary()
-    assert r.cells == ["INV_2", "TAP_1", "FILL_1"]
+    assert r.cells == ["INV_2", "C2_1", "TAP_1", "FILL_1"]
 
 
 def test_committed_tech_lef_matches_template():
@@ -213,7 +213,7 @@ def _fault_lef(tmp_path, patch):
     tree = patched_tree(tmp_path / "tree", patch)
     out = tmp_path / "faulty.lef"
     r = run_python(tree, "from uvkeep.views import lef\n"
-                         f"lef.write(['INV_2', 'TAP_1', 'FILL_1'], {str(out)!r})\n"
+                         f"lef.write(['INV_2', 'C2_1', 'TAP_1', 'FILL_1'], {str(out)!r})\n"
                          f"r = lef.check({str(out)!r})\n"
                          "print('SELFCHECK', r.text_ok, r.geometry_ok)\n")
     assert r.returncode == 0, r.stderr
@@ -246,7 +246,7 @@ def test_lef_pin_moved_one_grid(tmp_path):
     assert r.problems[1].endswith(f": committed '{rect_line(moved)}', regenerated '{rect_line(was)}'"), \
         r.summary()
     assert "SELFCHECK True False" in stdout, stdout
-    good = lef.write(["INV_2", "TAP_1", "FILL_1"], tmp_path / "good.lef")
+    good = lef.write(["INV_2", "C2_1", "TAP_1", "FILL_1"], tmp_path / "good.lef")
     assert lef.check(good).exit_code == 0, lef.check(good).summary()
 
 
@@ -294,7 +294,8 @@ def test_garbled_lef_fails(tmp_path, garble):
     (r"^  PIN Y\n.*?^  END Y\n", "INV_2: layout pin Y has no LEF PIN")])
 def test_macro_or_pin_removed_fails(tmp_path, block, message):
     p = tmp_path / "cut.lef"
-    p.write_text(re.sub(block, "", lef.CELL_LEF.read_text(), flags=re.M | re.S))
+    # The first match alone: INV_2's pin Y (C2_1 has a pin Y too, and keeps it).
+    p.write_text(re.sub(block, "", lef.CELL_LEF.read_text(), count=1, flags=re.M | re.S))
     r = lef.check(p)
     assert r.exit_code == 1 and r.geometry_ok is False and r.text_ok is False, r.summary()
     # The geometry term names the removed MACRO or PIN alone; the text term points at the
@@ -337,7 +338,7 @@ def test_check_on_one_cell_gds(cell_gds):
     assert len(one) == 1
     r = lef.check(lef.CELL_LEF, gds=one[0])
     assert r.exit_code == 0 and r.cells == ["INV_2"], r.summary()
-    assert "not checked: MACRO TAP_1, FILL_1" in r.summary(), r.summary()
+    assert "not checked: MACRO C2_1, TAP_1, FILL_1" in r.summary(), r.summary()
 
 
 # ----------------------------------------------------------------------------- extremes
