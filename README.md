@@ -10,8 +10,11 @@ tt_025C_1v80 and ss_100C_1v60, Verilog and datasheets; their sign-off gates (DRC
 Magic, with the kit's KLayout deck and with the template's own rules that neither deck
 checks here, LVS with netgen, the post-extraction check, LEF and Liberty consistency, the
 XOR against the kit's cells); the faults those gates must catch; and a block of 16 INV_2
-stages placed and routed with TAP_1 and FILL_1. Everything the specification asks for that
-is not built yet is on the list of unmet figures: `uvkeep unmet` prints it.
+stages placed and routed with TAP_1 and FILL_1. The C-element C2_1 is drawn, with its CDL,
+GDS and LEF, its layout gates (both DRC decks and the template rules between taps and in
+the abutment array, LVS, the kit-copy XOR, LEF consistency) and its layout faults; its
+Liberty, Verilog and datasheet are not written yet. Everything the specification asks for
+that is not built yet is on the list of unmet figures: `uvkeep unmet` prints it.
 
 ## Set-up on a fresh machine
 
