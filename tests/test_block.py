@@ -1,5 +1,5 @@
 """The demonstration block (uvkeep library specification, sections 4.6 and 6): a chain of
-INV_2 stages routed by OpenROAD with no detailed-route violation, its merged GDS clean in
+INV_2 stages and a Muller pipeline of C2_1 stages routed by OpenROAD with no detailed-route violation, its merged GDS clean in
 both DRC decks and matching its routed netlist in LVS, and OpenSTA meeting timing at both
 phase-1 corners. Fault cases: a removed or garbled input fails the flow; one corner failing
 while the other passes fails the verdict, each way round and for each term."""
@@ -49,10 +49,13 @@ def test_block_lvs(block):
 
 
 def test_block_lvs_reference_holds_every_instance(block):
-    """The reference is the routed netlist: the chain, the taps and the fillers."""
+    """The reference is the routed netlist: the chain, the Muller pipeline (a C-element
+    and an acknowledge inverter per stage), the taps and the fillers."""
     ref = (block.run_dir / "block_ref.spice").read_text()
     inst = re.findall(r"^X\S* .* (\S+)$", ref.split(f".SUBCKT {block.top}")[1], re.M)
-    assert inst.count("INV_2") == STAGES
+    assert block.muller >= 4
+    assert inst.count("INV_2") == STAGES + block.muller
+    assert inst.count("C2_1") == block.muller
     assert inst.count("TAP_1") >= 1 and inst.count("FILL_1") >= 1
 
 

@@ -66,7 +66,7 @@ def test_sdc_has_nothing_else(written):
     assert set(sdc.read(written)) == {
         "create_clock", "set_input_delay", "set_output_delay", "set_driving_cell", "set_load",
         "set_max_transition", "set_max_fanout", "set_timing_derate-early",
-        "set_timing_derate-late"}
+        "set_timing_derate-late", "set_disable_timing"}
 
 
 def test_sta_read_the_written_sdc(block, written):
@@ -86,20 +86,20 @@ ENTRIES = [
     (r"(-early )(\S+)", "early"), (r"(-late )(\S+)", "late")]
 
 
-def test_sdc_gate_passes_written(written):
-    assert sdc.compare(written) == []
+def test_sdc_gate_passes_written(block, written):
+    assert sdc.compare(written, cuts=block.cuts) == []
 
 
 @pytest.mark.parametrize("pattern,what", ENTRIES)
 @pytest.mark.parametrize("side", [-1, +1])
-def test_sdc_gate_one_entry_off(written, tmp_path, pattern, what, side):
+def test_sdc_gate_one_entry_off(block, written, tmp_path, pattern, what, side):
     t = written.read_text()
     new, n = re.subn(pattern, lambda m: m.group(1) + repr(float(m.group(2)) * (1 + side * 1e-4)),
                      t, count=1)
     assert n == 1
     p = tmp_path / "off.sdc"
     p.write_text(new)
-    diffs = sdc.compare(p)
+    diffs = sdc.compare(p, cuts=block.cuts)
     assert len(diffs) == 1, (what, diffs)
 
 
@@ -114,10 +114,10 @@ def test_sdc_gate_one_entry_off(written, tmp_path, pattern, what, side):
     lambda t: t.replace("-period 10.0", "-period ten"),
     lambda t: t[: len(t) // 2],
     lambda t: ""])
-def test_sdc_gate_garbled(written, tmp_path, edit):
+def test_sdc_gate_garbled(block, written, tmp_path, edit):
     p = tmp_path / "bad.sdc"
     p.write_text(edit(written.read_text()))
-    assert sdc.compare(p) != []
+    assert sdc.compare(p, cuts=block.cuts) != []
 
 
 def test_sdc_gate_removed(tmp_path):

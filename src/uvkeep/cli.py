@@ -104,7 +104,7 @@ def _cmd_block(a):
                 return 2
             given[corner] = Path(path)
         plan = [dict(p, lib=given.get(p["corner"], p["lib"])) for p in plan]
-    return _report([flow.run(stages=a.stages, cell_lef=a.cell_lef, site_lef=a.site_lef,
+    return _report([flow.run(stages=a.stages, muller=a.muller_stages, cell_lef=a.cell_lef, site_lef=a.site_lef,
                              cell_gds=a.cell_gds, plan=plan)])
 
 
@@ -176,7 +176,9 @@ def main(argv=None):
     s.set_defaults(fn=_cmd_sta_read)
 
     s = sub.add_parser("block", help="place, route and sign off the demonstration block")
-    s.add_argument("--stages", type=int, default=16)
+    s.add_argument("--stages", type=int, default=16, help="INV_2 stages of the chain")
+    s.add_argument("--muller-stages", type=int, default=4,
+                   help="C2_1 stages of the Muller pipeline (at least 2)")
     s.add_argument("--cell-lef", help="cell LEF (default: the committed library/lef/uvkeep.lef)")
     s.add_argument("--site-lef", help="SITE fragment (default: library/lef/uvkeep_tech.lef)")
     s.add_argument("--cell-gds", action="append",

@@ -1,9 +1,11 @@
 """The demonstration block (uvkeep library specification, sections 4.6 and 6): a chain of
-INV_2 stages placed and routed by OpenROAD on the project's site, merged with the cells'
-GDS in Magic, checked by both DRC decks and netgen LVS, and timed by OpenSTA at the
-typical and slow corners with each corner's RC corner (OpenRCX, the kit's rule sets).
+INV_2 stages and a Muller pipeline of C2_1 stages with INV_2 acknowledge inverters, placed
+and routed by OpenROAD on the project's site, merged with the cells' GDS in Magic, checked
+by both DRC decks and netgen LVS, and timed by OpenSTA at the typical and slow corners with
+each corner's RC corner (OpenRCX, the kit's rule sets). The pipeline's handshake loops are
+cut by the SDC (uvkeep.block.loops), checked on the netlist and on OpenSTA's own reports.
 
-run(stages) -> BlockResult (ok, summary()). One run folder under build/block/.
+run(stages, muller) -> BlockResult (ok, summary()). One run folder under build/block/.
 """
 
 import json
@@ -16,7 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from uvkeep import cells as manifest
-from uvkeep.block import netlist, sdc
+from uvkeep.block import loops, netlist, sdc
 from uvkeep.signoff import CannotRun, Verdict, require_tool
 from uvkeep.template import LIBRARY_DIR, build_dir, pdk_dir, template, values
 
@@ -27,6 +29,7 @@ STA_TCL = HERE / "sta.tcl"
 EXTRACT_TCL = HERE / "extract.tcl"
 
 CHAIN_CELL = "INV_2"
+MULLER_STAGES = 4
 TAP_CELL = "TAP_1"
 FILL_CELL = "FILL_1"
 # Tap columns: LU.2/LU.3 allow 15 um from any diffusion to a tap; OpenROAD's checkerboard
@@ -83,6 +86,8 @@ class CornerSTA(Verdict):
     violators: int = None
     problems: list = field(default_factory=list)    # failed terms read from the log
     cannot: list = field(default_factory=list)      # why no verdict could be read
+    loops: list = field(default_factory=list)       # OpenSTA's loops, each its pins
+    disabled: list = field(default_factory=list)    # OpenSTA's disabled edges
 
     def verdict_problems(self):
         p = list(self.cannot) + list(self.problems)
@@ -118,7 +123,8 @@ class CornerSTA(Verdict):
             return "n/a" if v is None else f"{v:.4f} ns"
         return (f"{self.corner} (rc {self.rc}): worst setup slack {f(self.setup)}, "
                 f"worst hold slack {f(self.hold)}, unconstrained {self.unconstrained}, "
-                f"limit violators {self.violators}: {self.verdict_word}")
+                f"limit violators {self.violators}, loops found {len(self.loops)}: "
+                f"{self.verdict_word}")
 
 
 def worst_slack(corners):
@@ -152,6 +158,8 @@ class BlockResult(Verdict):
     run_dir: Path
     stages: int
     top: str
+    muller: int = 0
+    cuts: list = field(default_factory=list)         # the SDC's loop cuts
     times: list = field(default_factory=list)        # (stage, seconds)
     route_drc: int = None
     drc: dict = field(default_factory=dict)          # deck -> result
@@ -195,8 +203,9 @@ class BlockResult(Verdict):
         return p
 
     def summary(self):
-        lines = [f"block {self.top} ({self.stages} {CHAIN_CELL} stages), run folder "
-                 f"{self.run_dir}: {self.verdict_word}"]
+        lines = [f"block {self.top} ({self.stages} {CHAIN_CELL} stages, a {self.muller}-stage "
+                 f"Muller pipeline of {netlist.MULLER_CELL}), run folder {self.run_dir}: "
+                 f"{self.verdict_word}"]
         if self.cannot_run:
             lines.append(f"  CANNOT RUN: {self.cannot_run}")
             if not self.times:                 # stopped at its inputs: nothing else to say
@@ -209,8 +218,12 @@ class BlockResult(Verdict):
                                               if r is not None else "did not run"))
         lines.append("  LVS: " + (self.lvs.summary().strip().replace("\n", "\n    ")
                                   if self.lvs is not None else "did not run"))
+        lines.append(f"  loop cuts (SDC set_disable_timing): {loops.describe(self.cuts)}")
         for c in self.sta:
             lines.append("  STA " + c.line())
+            for lp in c.loops:
+                lines.append(f"    loop through {', '.join(f'{i} {a}->{b}' for i, a, b in loops.cut_in(lp, self.cuts)) or 'no SDC cut'}: "
+                             + " -> ".join(lp))
         ws = worst_slack(self.sta)
         lines.append(f"  worst slack over corners: {'n/a' if ws is None else f'{ws:.4f} ns'}")
         lines.append("  wall time per stage: " + ", ".join(f"{n} {s:.2f} s" for n, s in self.times))
@@ -308,9 +321,10 @@ def _number(s):
     return float(s)
 
 
-def parse_sta_log(text, corner, rc, supplies):
+def parse_sta_log(text, corner, rc, supplies, cuts=()):
     """A CornerSTA from one OpenSTA log. Any Error or Warning fails, except check_setup's
-    list of unconstrained supply ports; a missing marker fails."""
+    list of unconstrained supply ports and its list of loops, each of which must pass
+    through an arc the SDC cut (`cuts`); a missing marker fails."""
     c = CornerSTA(corner, rc)
     m = re.search(r"^UVK_CORNER \S+ rc=(\S+) lib=(\S+) spef=(\S+) sdc=(\S+)$", text, re.M)
     if not m:
@@ -319,7 +333,8 @@ def parse_sta_log(text, corner, rc, supplies):
         if m.group(1) != rc:
             c.problems.append(f"{corner}: STA ran with rc {m.group(1)}, planned {rc}")
         c.lib, c.spef = m.group(2), m.group(3)
-    for key in ("UVK_READ", "UVK_CHECK_SETUP_BEGIN", "UVK_CHECK_SETUP_END", "UVK_DONE"):
+    for key in ("UVK_READ", "UVK_DISABLED_BEGIN", "UVK_DISABLED_END", "UVK_CHECK_SETUP_BEGIN",
+                "UVK_CHECK_SETUP_END", "UVK_DONE"):
         if not re.search(rf"^{key}$", text, re.M):
             c.cannot.append(f"{corner}: STA log lacks {key}")
 
@@ -341,6 +356,16 @@ def parse_sta_log(text, corner, rc, supplies):
     c.unconstrained = one("UVK_UNCONSTRAINED", int)
     c.violators = one("UVK_VIOLATORS", int)
 
+    def section(begin, end):
+        m = re.search(rf"^{begin}$\n(.*?)^{end}$", text, re.M | re.S)
+        return m.group(1).splitlines() if m else []
+    c.disabled, bad = loops.parse_disabled(section("UVK_DISABLED_BEGIN", "UVK_DISABLED_END"))
+    c.cannot += [f"{corner}: report_disabled_edges line not read: {b}" for b in bad]
+    stated, c.loops, bad = loops.parse_sta_loops(
+        section("UVK_CHECK_SETUP_BEGIN", "UVK_CHECK_SETUP_END"))
+    c.cannot += [f"{corner}: check_setup loop line not read: {b}" for b in bad]
+    c.problems += [f"{corner}: {x}" for x in loops.sta_problems(c.loops, stated, c.disabled, cuts)]
+
     inside, heading = False, None
     for line in text.splitlines():
         s = line.strip()
@@ -354,6 +379,10 @@ def parse_sta_log(text, corner, rc, supplies):
             if re.match(r"Warning: There (are|is) \d+ unconstrained endpoints?\.$", s):
                 heading = "unconstrained"
             elif line.startswith("  ") and heading == "unconstrained" and s in supplies:
+                pass
+            elif re.match(r"Warning: There (are|is) \d+ combinational loops? in the design\.$", s):
+                heading = "loops"          # judged above, loop by loop
+            elif line.startswith("  ") and heading == "loops":
                 pass
             elif s:
                 heading = None
@@ -374,7 +403,14 @@ def run_sta(run_dir, p, top, sdc_path, log_dir=None):
     out, rc, _ = _run(["sta", "-no_init", "-exit", str(STA_TCL)], log_dir,
                       sta_env(run_dir, p, top, Path(sdc_path).resolve()),
                       log_dir / f"sta_{p['corner']}.log")
-    c = parse_sta_log(out, p["corner"], p["rc"], supply_ports())
+    try:
+        cuts = sdc.read(sdc_path).get("set_disable_timing", [])
+        read_err = None
+    except Exception as e:          # the loop check reads the cuts from the SDC it timed with
+        cuts, read_err = [], f"{p['corner']}: cannot read SDC {sdc_path}: {e}"
+    c = parse_sta_log(out, p["corner"], p["rc"], supply_ports(), cuts)
+    if read_err:
+        c.cannot.append(read_err)
     if rc != 0:
         c.cannot.append(f"{p['corner']}: sta exit code {rc}")
     if not Path(p["lib"]).is_file():
@@ -462,20 +498,27 @@ def check_inputs(cell_lef, site_lef, cell_gds, plan, row_cells):
         liberty.read(p["lib"])
 
 
-def run(stages=16, workdir=None, cell_lef=None, site_lef=None, cell_gds=None, plan=None):
+def row_cells():
+    """The cells the block places: its logic cells, then the tap and the filler."""
+    return list(dict.fromkeys([CHAIN_CELL, netlist.MULLER_CELL, netlist.ACK_CELL, TAP_CELL,
+                               FILL_CELL]))
+
+
+def run(stages=16, muller=MULLER_STAGES, workdir=None, cell_lef=None, site_lef=None,
+        cell_gds=None, plan=None):
     """Place, route, merge, sign off and time the block. Inputs default to the committed
     LEF files, the cells' GDS built from source, and the phase-1 corners. The run folder
-    (build/block/chainN) is kept after a pass too: it holds the routed block that later
+    (build/block/<top>) is kept after a pass too: it holds the routed block that later
     stages and tests read; the next run of the same block replaces it."""
     from uvkeep.views import lef as lefview
-    top = netlist.top_name(stages)
-    run_dir = (Path(workdir) if workdir else build_dir("block") / f"chain{stages}").resolve()
+    top = netlist.top_name(stages, muller)
+    run_dir = (Path(workdir) if workdir else build_dir("block") / top).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    res = BlockResult(run_dir, stages, top)
+    res = BlockResult(run_dir, stages, top, muller, loops.cut_arcs(muller))
     plan = plan if plan is not None else corner_plan()
-    row_cells = [CHAIN_CELL, TAP_CELL, FILL_CELL]
+    row_cells = globals()["row_cells"]()
 
     def timed(name, fn):
         t0 = time.monotonic()
@@ -499,10 +542,11 @@ def run(stages=16, workdir=None, cell_lef=None, site_lef=None, cell_gds=None, pl
         res.cannot.append(str(e))
         return _finish(res)
     verilog = run_dir / f"{top}.v"
-    verilog.write_text(netlist.chain_verilog(stages, CHAIN_CELL))
-    sdc_path = sdc.write(run_dir / "block.sdc")
-    for d in sdc.compare(sdc_path):
+    verilog.write_text(netlist.chain_verilog(stages, CHAIN_CELL, muller))
+    sdc_path = sdc.write(run_dir / "block.sdc", cuts=res.cuts)
+    for d in sdc.compare(sdc_path, cuts=res.cuts):
         res.problems.append(f"SDC: {d}")
+    res.problems += netlist_loop_problems(verilog, sdc_path)
     gds_files = timed("cell gds", lambda: [Path(g).resolve() for g in cell_gds] if cell_gds else
                       lefview.build_gds(row_cells, run_dir / "cells"))
     (run_dir / "plan.json").write_text(json.dumps(
@@ -582,14 +626,24 @@ def run(stages=16, workdir=None, cell_lef=None, site_lef=None, cell_gds=None, pl
     return _finish(res)
 
 
+def netlist_loop_problems(verilog, sdc_path):
+    """The block netlist's loops that the SDC's set_disable_timing arcs leave uncut."""
+    try:
+        cuts = sdc.read(sdc_path).get("set_disable_timing", [])
+    except Exception as e:
+        return [f"loops: cannot read SDC {sdc_path}: {e}"]
+    return [f"loops: the netlist holds a loop the SDC does not cut, through nets {', '.join(lp)}"
+            for lp in loops.loops_left(loops.netlist_arcs(Path(verilog).read_text()), cuts)]
+
+
 _RUNS = {}
 
 
-def run_once(stages=16):
-    """run(stages) once per process (the tests share one routed block)."""
-    if stages not in _RUNS:
-        _RUNS[stages] = run(stages)
-    return _RUNS[stages]
+def run_once(stages=16, muller=MULLER_STAGES):
+    """run(stages, muller) once per process (the tests share one routed block)."""
+    if (stages, muller) not in _RUNS:
+        _RUNS[(stages, muller)] = run(stages, muller)
+    return _RUNS[(stages, muller)]
 
 
 def _finish(res):

@@ -12,23 +12,74 @@ from uvkeep.template import PACKAGE_DIR
 CDL_DIR = PACKAGE_DIR / "cdl"
 
 
-def top_name(stages):
+MULLER_CELL = "C2_1"      # each Muller stage: a C-element ...
+ACK_CELL = "INV_2"        # ... and the inverter of its right-hand acknowledge
+# The Muller pipeline's handshake ports: request in and acknowledge out on the left,
+# request out and acknowledge in on the right.
+MULLER_PORTS = {"lreq": "input", "lack": "output", "rreq": "output", "rack": "input"}
+
+
+def top_name(stages, muller=0):
+    if muller:
+        return f"block_inv{stages}_muller{muller}"
     return f"inv_chain{stages}"
 
 
-def chain_verilog(stages, cell="INV_2"):
-    """A chain of `stages` inverters from input port a to output port y."""
+def muller_names(i):
+    """Instance names of Muller stage i: its C-element and its acknowledge inverter."""
+    return f"muller_c{i}", f"muller_ack{i}"
+
+
+def muller_stage_nets(muller):
+    """[(C-element A net, B net, Y net, inverter A net)] per stage, left to right.
+    Stage i's C-element takes the request from the left (lreq or stage i-1's output) and
+    the inverted acknowledge from the right (stage i+1's output or rack, through the
+    stage's inverter, whose output is the net ackn<i>); stage 0's output is lack, the last
+    stage's is rreq. muller >= 2."""
+    outs = ["lack"] + [f"c{i}" for i in range(1, muller - 1)] + ["rreq"]
+    rows = []
+    for i in range(muller):
+        a = "lreq" if i == 0 else outs[i - 1]
+        right = "rack" if i == muller - 1 else outs[i + 1]
+        rows.append((a, f"ackn{i}", outs[i], right))
+    return rows
+
+
+def chain_verilog(stages, cell="INV_2", muller=0):
+    """A chain of `stages` inverters from input port a to output port y and, with
+    muller > 0, beside it a Muller pipeline of `muller` C-element stages with inverted
+    acknowledges and handshake ports at both ends (MULLER_PORTS)."""
     if stages < 1:
         raise ValueError("the chain needs at least one stage")
+    if muller < 0 or muller == 1:
+        raise ValueError("a Muller pipeline needs at least two stages")
     c = manifest.cell(cell)
     (a,), (y,) = c.inputs, c.outputs
-    lines = [f"// {stages} {cell} stages in a chain: uvkeep demonstration block",
-             f"module {top_name(stages)} (a, y);", "  input a;", "  output y;"]
+    ports = ["a", "y"] + (list(MULLER_PORTS) if muller else [])
+    head = f"// {stages} {cell} stages in a chain"
+    if muller:
+        head += f" and a {muller}-stage Muller pipeline of {MULLER_CELL}"
+    lines = [head + ": uvkeep demonstration block",
+             f"module {top_name(stages, muller)} ({', '.join(ports)});", "  input a;",
+             "  output y;"]
+    if muller:
+        lines += [f"  {d} {p};" for p, d in MULLER_PORTS.items()]
     lines += [f"  wire n{i};" for i in range(1, stages)]
     for i in range(stages):
         src = "a" if i == 0 else f"n{i}"
         dst = "y" if i == stages - 1 else f"n{i + 1}"
         lines.append(f"  {cell} u{i} (.{a}({src}), .{y}({dst}));")
+    if muller:
+        mc, ac = manifest.cell(MULLER_CELL), manifest.cell(ACK_CELL)
+        (ma, mb), (my,) = mc.inputs, mc.outputs
+        (aa,), (ay,) = ac.inputs, ac.outputs
+        rows = muller_stage_nets(muller)
+        wires = sorted({n for r in rows for n in r} - set(MULLER_PORTS))
+        lines += [f"  wire {w};" for w in wires]
+        for i, (na, nb, ny, nr) in enumerate(rows):
+            ci, ii = muller_names(i)
+            lines.append(f"  {MULLER_CELL} {ci} (.{ma}({na}), .{mb}({nb}), .{my}({ny}));")
+            lines.append(f"  {ACK_CELL} {ii} (.{aa}({nr}), .{ay}({nb}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 

@@ -5,6 +5,7 @@ The driving cell takes the table's input transition at its own input, so that th
 slew comes from the cell's Liberty table (set_input_transition and set_driving_cell on the
 same port would replace one another)."""
 
+import re
 import shlex
 from pathlib import Path
 
@@ -16,8 +17,9 @@ def _num(v):
     return repr(float(v))
 
 
-def text(block_sdc=None, derate=None):
-    """SDC text from the values table (or the given block_sdc / timing_derate dicts)."""
+def text(block_sdc=None, derate=None, cuts=()):
+    """SDC text from the values table (or the given block_sdc / timing_derate dicts), and
+    a set_disable_timing line for each loop cut (instance, from pin, to pin)."""
     b = block_sdc or values()["block_sdc"]
     d = derate or values()["timing_derate"]
     drv = manifest.cell(b["driving_cell"])
@@ -39,6 +41,10 @@ def text(block_sdc=None, derate=None):
         f"set_timing_derate -early {_num(d['early'])}",
         f"set_timing_derate -late {_num(d['late'])}",
     ]
+    if cuts:
+        lines.append("# The handshake loops of the Muller pipeline, each cut at one arc "
+                     "(uvkeep.block.loops).")
+    lines += [f"set_disable_timing -from {f} -to {t} [get_cells {{{i}}}]" for i, f, t in cuts]
     return "\n".join(lines) + "\n"
 
 
@@ -59,6 +65,7 @@ _OPTS = {
     "set_max_transition": set(),
     "set_max_fanout": set(),
     "set_timing_derate": {"-early", "-late"},
+    "set_disable_timing": {"-from", "-to"},
 }
 _FLAGS = {"set_timing_derate": {"-early", "-late"}}
 
@@ -72,6 +79,17 @@ def read(path):
         if not line or line.startswith("#"):
             continue
         words = shlex.split(line.replace("[", " '[").replace("]", "]' "))
+        if words[0] == "set_disable_timing":
+            m = re.fullmatch(r"set_disable_timing -from (\w+) -to (\w+) \[get_cells \{(\w+)\}\]",
+                             " ".join(line.split()))
+            if not m:
+                raise ValueError(f"{path}:{n}: set_disable_timing not of the form "
+                                 "-from PIN -to PIN [get_cells {INSTANCE}]")
+            cut = (m.group(3), m.group(1), m.group(2))
+            if cut in out.setdefault("set_disable_timing", []):
+                raise ValueError(f"{path}:{n}: set_disable_timing of {cut} given twice")
+            out["set_disable_timing"].append(cut)
+            continue
         cmd, args = words[0], words[1:]
         if cmd not in _OPTS:
             raise ValueError(f"{path}:{n}: unknown SDC command {cmd!r}")
@@ -140,9 +158,10 @@ def _is_number(s):
         return False
 
 
-def compare(path, block_sdc=None, derate=None):
-    """Differences between the SDC at path and the values table: a list of lines, empty
-    when every setting is there and equal. A file that cannot be read gives a difference."""
+def compare(path, block_sdc=None, derate=None, cuts=()):
+    """Differences between the SDC at path and the values table, and between its
+    set_disable_timing arcs and `cuts`: a list of lines, empty when every setting is there
+    and equal. A file that cannot be read gives a difference."""
     b = block_sdc or values()["block_sdc"]
     d = derate or values()["timing_derate"]
     try:
@@ -188,4 +207,9 @@ def compare(path, block_sdc=None, derate=None):
             diffs.append(str(e))
         if drv["pin"] not in pins:
             diffs.append(f"set_driving_cell pin {drv['pin']!r} is not an output of {drv['lib_cell']}")
+    got = s.get("set_disable_timing", [])
+    for i, f, t in sorted(set(cuts) - set(got)):
+        diffs.append(f"set_disable_timing: loop cut {i} {f}->{t} missing")
+    for i, f, t in sorted(set(got) - set(cuts)):
+        diffs.append(f"set_disable_timing: {i} {f}->{t} is not a loop cut")
     return sorted(set(diffs))

@@ -6,7 +6,7 @@
 #   UVK_NETLIST routed Verilog (no power, no tap or fill cells)    UVK_TOP  block name
 #   UVK_SDC     the block's SDC (clock, I/O delays, load, limits, derates)
 #   UVK_SUPPLY_PORTS  the block's supply ports (no timing)
-# Markers for the flow: UVK_READ, UVK_WORST_SETUP, UVK_WORST_HOLD, UVK_UNCONSTRAINED,
+# Markers for the flow: UVK_READ, UVK_DISABLED_BEGIN/END, UVK_WORST_SETUP, UVK_WORST_HOLD, UVK_UNCONSTRAINED,
 # UVK_CHECK_SETUP_BEGIN/END, UVK_VIOLATORS, UVK_DONE.
 
 proc need {name} {
@@ -23,7 +23,14 @@ read_verilog [need UVK_NETLIST]
 link_design [need UVK_TOP]
 read_spef [need UVK_SPEF]
 read_sdc [need UVK_SDC]
+# OpenSTA finds the handshake loops before it reads the SDC and breaks each at an arc of
+# its own choosing (often a forward A->Y arc); dynamic loop breaking lets paths through
+# those arcs be timed, so that only the arcs the SDC disables stop a path.
+set sta_dynamic_loop_breaking 1
 puts "UVK_READ"
+puts "UVK_DISABLED_BEGIN"
+report_disabled_edges
+puts "UVK_DISABLED_END"
 
 report_checks -path_delay max -fields {slew cap input_pins fanout} -digits 4
 report_checks -path_delay min -fields {slew cap input_pins fanout} -digits 4

@@ -118,7 +118,7 @@ uvkeep check-liberty LIB --corner CORNER     # Liberty against the regenerated f
                                              # against their definitions
 uvkeep sta-read LIB                          # OpenSTA reads a Liberty file with no error or warning
 uvkeep postlayout CELL [--gds FILE.gds]      # the extracted netlist against the Verilog model
-uvkeep block [--stages N]                    # place, route and sign off the routed block; other
+uvkeep block [--stages N] [--muller-stages M] # place, route and sign off the routed block; other
                                              # inputs: --cell-lef, --site-lef, --cell-gds (repeatable),
                                              # --liberty CORNER=FILE (repeatable)
 uvkeep unmet                                 # print the list of unmet figures
@@ -133,7 +133,7 @@ verdict or a could-not-run it is kept and its path printed
 (`run folder kept (failed): PATH`). Setting `UVKEEP_KEEP_RUN_FOLDERS=1` keeps the folders of
 passing runs too. A caller that hands a gate a folder of its own (the tests, the block flow)
 keeps what the gate wrote there, and `uvkeep block` keeps its run folder
-`build/block/chainN` after a pass as well: it holds the routed block that the block's tests
+`build/block/block_invN_mullerM` after a pass as well: it holds the routed block that the block's tests
 read. `tests/test_readme_commands.py` runs every example command of this README as written,
 on the built library's files, except `make test` and `uvkeep build` (the test says why).
 
