@@ -108,7 +108,7 @@ def test_bad_gds(tmp_path, gate, kind):
     elif gate == "check-lef" and kind == "directory":
         words = ["holds no .gds file"]               # a folder of GDS files is an input
     elif gate == "block" and kind == "wrong_top":
-        words = ["has no cell INV_2, FILL_1"]
+        words = ["has no cell INV_2, C2_1, FILL_1"]
     g = bad_gds(tmp_path, kind)
     assert_cannot_run(run_cli(GDS_GATES[gate](g)), g, *words)
 

@@ -174,7 +174,8 @@ def tight_sdc(tmp_path_factory):
     d = tmp_path_factory.mktemp("tight")
     tree = patched_tree(d / "tree", "block_sdc_tight_clock")
     out = d / "tight.sdc"
-    r = run_python(tree, f"from uvkeep.block import sdc; sdc.write({str(out)!r})")
+    r = run_python(tree, "from uvkeep.block import flow, loops, sdc; "
+                         f"sdc.write({str(out)!r}, cuts=loops.cut_arcs(flow.MULLER_STAGES))")
     assert r.returncode == 0, r.stderr
     return out
 
@@ -260,7 +261,8 @@ def _log(**over):
     parts = {
         "corner": "UVK_CORNER tt_025C_1v80 rc=nom lib=/l/uvkeep__tt_025C_1v80.lib "
                   "spef=/r/block_nom.spef sdc=/r/block.sdc",
-        "read": "UVK_READ", "setup": "UVK_WORST_SETUP 5.000000", "hold": "UVK_WORST_HOLD 4.000000",
+        "read": "UVK_READ", "dis": "UVK_DISABLED_BEGIN\nUVK_DISABLED_END",
+        "setup": "UVK_WORST_SETUP 5.000000", "hold": "UVK_WORST_HOLD 4.000000",
         "unc": "UVK_UNCONSTRAINED 0",
         "cs": "UVK_CHECK_SETUP_BEGIN\nWarning: There are 2 unconstrained endpoints.\n  VGND\n  VPWR\n"
               "UVK_CHECK_SETUP_END",
@@ -294,6 +296,15 @@ def test_sta_log_parse_good():
             "  VPWR\n  y\nUVK_CHECK_SETUP_END"}, 1, "check_setup: y"),
     ({"cs": "UVK_CHECK_SETUP_BEGIN\nWarning: There is 1 combinational loop.\nUVK_CHECK_SETUP_END"},
      1, "check_setup: Warning: There is 1 combinational loop."),
+    ({"cs": "UVK_CHECK_SETUP_BEGIN\nWarning: There is 1 combinational loop in the design.\n"
+            "  u1/Y\n  u2/A\n  u2/Y\n  u1/A\n  | loop cut point\n  u1/Y\n  -----\n"
+            "UVK_CHECK_SETUP_END"},
+     1, "OpenSTA broke a loop the SDC did not name: u1/Y -> u2/A -> u2/Y -> u1/A -> u1/Y"),
+    ({"dis": "UVK_DISABLED_BEGIN\nu1 A Y constraint\nUVK_DISABLED_END"}, 1,
+     "OpenSTA has u1 A->Y disabled by constraint, which the loop cuts do not name"),
+    ({"dis": "UVK_DISABLED_BEGIN\nu1 A\nUVK_DISABLED_END"}, 2,
+     "report_disabled_edges line not read: u1 A"),
+    ({"dis": None}, 2, "STA log lacks UVK_DISABLED_BEGIN"),
     ({"read": "Warning: INV_2.lib line 12, unknown attribute\nUVK_READ"},
      1, "Warning: INV_2.lib line 12, unknown attribute"),
     ({"read": "Error: cannot read file x.lib.\nUVK_READ"}, 2, "Error: cannot read file x.lib."),
@@ -309,6 +320,20 @@ def test_sta_log_parse_faults(over, code, words):
         assert c.verdict_problems() == [f"tt_025C_1v80: {words}"], c.verdict_problems()
     else:
         assert f"tt_025C_1v80: {words}" in c.cannot and c.problems == [], (c.cannot, c.problems)
+
+
+def test_sta_log_loop_cut_by_the_sdc_passes_and_a_miscount_fails():
+    cs = ("UVK_CHECK_SETUP_BEGIN\nWarning: There is 1 combinational loop in the design.\n"
+          "  u1/Y\n  u2/A\n  u2/Y\n  u1/A\n  | loop cut point\n  u1/Y\n  -----\n"
+          "UVK_CHECK_SETUP_END")
+    dis = "UVK_DISABLED_BEGIN\nu2 A Y constraint, loop\nUVK_DISABLED_END"
+    cuts = [("u2", "A", "Y")]
+    c = flow.parse_sta_log(_log(cs=cs, dis=dis), "tt_025C_1v80", "nom", ["VPWR", "VGND"], cuts)
+    assert c.exit_code == 0 and len(c.loops) == 1, c.verdict_problems()
+    c = flow.parse_sta_log(_log(cs=cs.replace("There is 1 combinational loop",
+                                              "There are 2 combinational loops"), dis=dis),
+                           "tt_025C_1v80", "nom", ["VPWR", "VGND"], cuts)
+    assert c.verdict_problems() == ["tt_025C_1v80: OpenSTA states 2 loop(s) and lists 1"]
 
 
 def test_block_verdict_terms(block):

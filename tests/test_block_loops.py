@@ -33,8 +33,8 @@ def test_cut_arcs_are_every_b_arc_but_the_last():
 
 def test_pipeline_netlist_connects_each_stage():
     rows = netlist.muller_stage_nets(4)
-    assert rows == [("lreq", "ackn0", "lack", "c1"), ("lack", "ackn1", "c1", "c2"),
-                    ("c1", "ackn2", "c2", "rreq"), ("c2", "ackn3", "rreq", "rack")]
+    assert rows == [("req_in", "ackn0", "ack_out", "c1"), ("ack_out", "ackn1", "c1", "c2"),
+                    ("c1", "ackn2", "c2", "req_out"), ("c2", "ackn3", "req_out", "ack_in")]
     with pytest.raises(ValueError):
         netlist.chain_verilog(4, muller=1)
 
@@ -55,7 +55,7 @@ def test_netlist_one_cut_missing_leaves_a_loop(drop):
     cuts = [c for k, c in enumerate(CUTS4) if k != drop]
     left = loops.loops_left(_arcs(), cuts)
     assert len(left) == 1
-    names = {"lack": 0, "c1": 1, "c2": 2, "rreq": 3}
+    names = {"ack_out": 0, "c1": 1, "c2": 2, "req_out": 3}
     # the loop of stages drop and drop+1: both outputs and the inverted acknowledge
     out = [n for n, k in names.items() if k == drop][0]
     nxt = [n for n, k in names.items() if k == drop + 1][0]
@@ -108,15 +108,16 @@ def test_sdc_garbled_or_repeated_cut_cannot_be_read(tmp_path, bad):
 def test_sta_loops_parsed():
     stated, lps, bad = loops.parse_sta_loops(_case("L"))
     assert stated == 3 and len(lps) == 3 and bad == []
-    assert lps[0] == ["muller_c1/Y", "muller_ack0/A", "muller_ack0/Y", "muller_c0/B",
-                      "muller_c0/Y", "muller_c1/A", "muller_c1/Y"]
+    assert lps[0] == ["muller_c0/Y", "muller_c1/A", "muller_c1/Y", "muller_ack0/A",
+                      "muller_ack0/Y", "muller_c0/B", "muller_c0/Y"]
     assert [loops.cut_in(lp, CUTS4) for lp in lps] == [[c] for c in CUTS4]
 
 
 def test_sta_disabled_parsed():
     dis, bad = loops.parse_disabled(_case("D"))
-    assert bad == [] and len(dis) == 6
-    assert {(i, f, t) for i, f, t, w in dis if w == "constraint"} == set(CUTS4)
+    assert bad == [] and len(dis) == 3
+    assert {(i, f, t) for i, f, t, w in dis if "constraint" in w} == set(CUTS4)
+    assert {(i, f, t) for i, f, t, w in dis if "loop" in w} == set(CUTS4)
 
 
 def _sta(cuts, loop_lines=None, dis_lines=None):
@@ -131,17 +132,28 @@ def test_sta_loops_all_cut_pass():
 
 @pytest.mark.parametrize("drop", range(3))
 def test_sta_loop_the_sdc_did_not_name_fails(drop):
-    """One loop's cut missing from the SDC's list (the rest named): that loop alone is
-    reported, and the arc OpenSTA still shows disabled is not a named cut."""
+    """One loop's cut missing from the SDC (the rest named): OpenSTA breaks that loop at
+    the same arc on its own; that loop alone is reported, with the arc."""
     cuts = [c for k, c in enumerate(CUTS4) if k != drop]
-    dis = [ln for ln in _case("D") if not ln.startswith(f"muller_c{drop} B Y")]
+    dis = [ln.replace("constraint, loop", "loop") if ln.startswith(f"muller_c{drop} ") else ln
+           for ln in _case("D")]
     p = _sta(cuts, dis_lines=dis)
-    assert len(p) == 1 and p[0].startswith("OpenSTA broke a loop the SDC did not name: "
-                                           f"muller_c{drop + 1}/Y"), p
+    assert len(p) == 2, p
+    assert p[0].startswith(f"OpenSTA broke a loop the SDC did not name: muller_c{drop}/Y"), p
+    assert p[1] == f"OpenSTA broke a loop the SDC did not name at muller_c{drop} B->Y", p
+
+
+def test_sta_loop_broken_at_a_forward_arc_fails():
+    """Every loop passes through an SDC cut, but OpenSTA broke one at a forward A->Y arc,
+    which would leave the request path untimed."""
+    dis = _case("D") + ["muller_c2 A Y loop"]
+    assert _sta(CUTS4, dis_lines=dis) == [
+        "OpenSTA broke a loop the SDC did not name at muller_c2 A->Y"]
 
 
 def test_sta_constraint_not_applied_fails():
-    dis = [ln for ln in _case("D") if not ln.startswith("muller_c1 B Y")]
+    dis = [ln.replace("constraint, loop", "loop") if ln.startswith("muller_c1 ") else ln
+           for ln in _case("D")]
     assert _sta(CUTS4, dis_lines=dis) == ["SDC cut muller_c1 B->Y is not disabled in OpenSTA"]
 
 
@@ -171,9 +183,10 @@ def test_sta_unterminated_loop_not_read():
     assert bad and bad[0].startswith("unterminated loop")
 
 
-def test_sta_disabled_garbled_not_read():
-    _, bad = loops.parse_disabled(["muller_c0 B"])
-    assert bad == ["muller_c0 B"]
+@pytest.mark.parametrize("line", ["muller_c0 B", "muller_c0 B Y", "muller_c0 B Y looped"])
+def test_sta_disabled_garbled_not_read(line):
+    _, bad = loops.parse_disabled([line])
+    assert bad == [line]
 
 
 # ----------------------------------------------------------------------------- the block
@@ -195,15 +208,29 @@ def test_block_sta_loops_each_through_an_sdc_cut(block, corner):
     c = {c.corner: c for c in block.sta}[corner]
     assert len(c.loops) == block.muller - 1, c.loops
     assert all(len(loops.cut_in(lp, block.cuts)) == 1 for lp in c.loops)
-    assert {(i, f, t) for i, f, t, w in c.disabled if w == "constraint"} == set(block.cuts)
+    assert {(i, f, t) for i, f, t, w in c.disabled if "constraint" in w} == set(block.cuts)
+    assert {(i, f, t) for i, f, t, w in c.disabled if "loop" in w} == set(block.cuts)
     assert c.ok, c.line()
 
 
-def test_block_times_the_forward_request_path(block):
-    """lreq to rreq through every stage's A->Y is timed (OpenSTA's own loop cut points
-    do not stop it)."""
-    log = (block.run_dir / f"sta_{flow.corner_plan()[0]['corner']}.log").read_text()
-    assert not re.search(r"UVK_UNCONSTRAINED_PATH .*rreq", log), log[-2000:]
+@pytest.mark.parametrize("corner", [p["corner"] for p in flow.corner_plan()])
+def test_block_times_the_forward_request_path(block, corner, tmp_path):
+    """OpenSTA, given the block's own inputs and its sta.tcl settings, times the request
+    path req_in -> req_out through every stage's A->Y arc, each stage adding delay."""
+    p = {x["corner"]: x for x in flow.corner_plan()}[corner]
+    env = flow.sta_env(block.run_dir, p, block.top, block.run_dir / "block.sdc")
+    tcl = tmp_path / "path.tcl"
+    tcl.write_text(
+        f"read_liberty {env['UVK_LIB']}\nread_verilog {env['UVK_NETLIST']}\n"
+        f"link_design {block.top}\nread_spef {env['UVK_SPEF']}\nread_sdc {env['UVK_SDC']}\n"
+        "report_checks -from [get_ports req_in] -to [get_ports req_out] -path_delay max -digits 4\n")
+    import subprocess
+    out = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True,
+                         text=True, cwd=tmp_path, timeout=300).stdout
+    got = re.findall(r"^\s+([0-9.]+)\s+[0-9.]+ [v^] (muller_c\d)/Y \(C2_1\)$", out, re.M)
+    assert [n for _, n in got] == [f"muller_c{i}" for i in range(block.muller)], out
+    assert all(float(d) > 0 for d, _ in got), out
+    assert "slack (MET)" in out, out
 
 
 @pytest.fixture(scope="module")
@@ -227,6 +254,8 @@ def test_fault_loop_cut_missing(block, short_cut_sdc, tmp_path):
     assert flow.netlist_loop_problems(block.run_dir / f"{block.top}.v",
                                       block.run_dir / "block.sdc") == []
     p0 = flow.corner_plan()[0]
+    (tmp_path / "bad").mkdir()
+    (tmp_path / "good").mkdir()
     bad = flow.run_sta(block.run_dir, p0, block.top, short_cut_sdc, log_dir=tmp_path / "bad")
     assert bad.exit_code == 1, bad.line()
     assert any(x.startswith(f"{p0['corner']}: OpenSTA broke a loop the SDC did not name: ")

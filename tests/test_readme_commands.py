@@ -39,7 +39,8 @@ SUBSTITUTE = {
     "LEF": "library/lef/uvkeep.lef",
     "LIB": f"library/lib/uvkeep__{CORNER}.lib",
     "CORNER": CORNER,
-    "N": "4",                                    # stages of the routed block
+    "N": "4",                                    # INV_2 stages of the routed block
+    "M": "2",                                    # its Muller pipeline stages
 }
 
 NOT_RUN = {

@@ -247,7 +247,7 @@ def _run(cmd, cwd, env_extra, log, timeout=TIMEOUT_S):
     return out, rc, time.monotonic() - t0
 
 
-def openroad_env(run_dir, cell_lef, site_lef, verilog, top):
+def openroad_env(run_dir, cell_lef, site_lef, verilog, top, lib=None):
     f = template()["frame"]
     return {
         "UVK_TECH_LEF": kit_tech_lef(), "UVK_SITE_LEF": site_lef, "UVK_CELL_LEF": cell_lef,
@@ -258,8 +258,8 @@ def openroad_env(run_dir, cell_lef, site_lef, verilog, top):
         "UVK_TAP_DIST": TAP_DISTANCE_UM,
         "UVK_PIN_PITCH_X": f["pins"]["pitch_x"] * template()["dbu_nm"] / 1000,
         "UVK_PIN_OFFSET_X": f["pins"]["offset_x"] * template()["dbu_nm"] / 1000,
-        # Placement and routing are timed at the typical corner.
-        "UVK_LIB": corner_plan()[0]["lib"],
+        # Placement and routing are timed at the first planned corner (the typical one).
+        "UVK_LIB": lib or corner_plan()[0]["lib"],
     }
 
 
@@ -364,7 +364,6 @@ def parse_sta_log(text, corner, rc, supplies, cuts=()):
     stated, c.loops, bad = loops.parse_sta_loops(
         section("UVK_CHECK_SETUP_BEGIN", "UVK_CHECK_SETUP_END"))
     c.cannot += [f"{corner}: check_setup loop line not read: {b}" for b in bad]
-    c.problems += [f"{corner}: {x}" for x in loops.sta_problems(c.loops, stated, c.disabled, cuts)]
 
     inside, heading = False, None
     for line in text.splitlines():
@@ -392,6 +391,8 @@ def parse_sta_log(text, corner, rc, supplies, cuts=()):
             c.cannot.append(f"{corner}: {s}")
         elif re.search(r"\bWarning\b", line):
             c.problems.append(f"{corner}: {s}")
+    if not c.cannot:                   # the loop check needs a run that read its inputs
+        c.problems += [f"{corner}: {x}" for x in loops.sta_problems(c.loops, stated, c.disabled, cuts)]
     return c
 
 
@@ -555,7 +556,7 @@ def run(stages=16, muller=MULLER_STAGES, workdir=None, cell_lef=None, site_lef=N
     # Place and route.
     t0 = time.monotonic()
     out, rc, secs = _run(["openroad", "-exit", "-no_init", str(PLACE_ROUTE_TCL)], run_dir,
-                         openroad_env(run_dir, cell_lef, site_lef, verilog, top),
+                         openroad_env(run_dir, cell_lef, site_lef, verilog, top, plan[0]["lib"]),
                          run_dir / "openroad.log")
     times, drc, probs, causes = parse_openroad_log(out)
     res.times += times

@@ -3,15 +3,22 @@
 Each Muller stage's C-element takes, on B, the inverted output of the stage to its right:
 stage i's output reaches stage i-1's B through an inverter and comes back to stage i on A,
 one loop for each pair of neighbouring stages. The SDC cuts each loop at the B->Y arc of
-the left stage's C-element (every stage but the last, whose B comes from the port rack).
+the left stage's C-element (every stage but the last, whose B comes from the port ack_in).
 The forward request path (A->Y of every stage) and the last stage's acknowledge path stay
 timed.
+
+OpenSTA finds loops on its own, before and regardless of the SDC, and disables one arc of
+each (a "loop" edge, left out of delay calculation and search). The block is drawn so that
+the arcs OpenSTA picks are the SDC's own cuts (see uvkeep.block.netlist.MULLER_PORTS); the
+check below fails if OpenSTA broke a loop at any arc the SDC did not name, since a forward
+arc broken there would leave the request path untimed.
 
 Two checks read the cuts, each on its own: the block's gate-level netlist, whose cell arcs
 (every input to every output of each manifest cell) must form no loop once the SDC's arcs
 are cut; and OpenSTA, whose own report lists every loop it found (OpenSTA finds loops
 before it reads constraints and breaks each at a point of its own): each must pass through
-an arc the SDC cut, and the arcs OpenSTA reports disabled by constraint must be the SDC's.
+an arc the SDC cut, OpenSTA's own break of each must be at such an arc, and the arcs
+OpenSTA reports disabled by constraint must be the SDC's.
 """
 
 import re
@@ -124,16 +131,22 @@ def cut_in(loop, cuts):
             if loop[k] == f"{c[0]}/{c[1]}" and loop[k + 1] == f"{c[0]}/{c[2]}"]
 
 
+REASONS = {"constraint", "loop", "constant", "cond_default", "bidirect_inst_path",
+           "bidirect_net_path"}
+
+
 def parse_disabled(lines):
-    """OpenSTA's report_disabled_edges: (instance, from, to, reason) per line."""
+    """OpenSTA's report_disabled_edges: (instance, from, to, reasons) per line, reasons a
+    tuple of the words after the pins ("constraint", "loop", ...; comma-separated)."""
     out, bad = [], []
     for raw in lines:
         s = raw.strip()
         if not s:
             continue
-        w = s.split()
-        if len(w) >= 4:
-            out.append((w[0], w[1], w[2], " ".join(w[3:])))
+        w = s.split(None, 3)
+        reasons = tuple(r.strip() for r in w[3].split(",")) if len(w) == 4 else ()
+        if reasons and all(r in REASONS for r in reasons):
+            out.append((w[0], w[1], w[2], reasons))
         else:
             bad.append(s)
     return out, bad
@@ -147,7 +160,10 @@ def sta_problems(loops, stated, disabled, cuts):
     for lp in loops:
         if not cut_in(lp, cuts):
             p.append("OpenSTA broke a loop the SDC did not name: " + " -> ".join(lp))
-    by_sdc = {(i, f, t) for i, f, t, why in disabled if why == "constraint"}
+    for i, f, t, why in disabled:
+        if "loop" in why and (i, f, t) not in set(cuts):
+            p.append(f"OpenSTA broke a loop the SDC did not name at {i} {f}->{t}")
+    by_sdc = {(i, f, t) for i, f, t, why in disabled if "constraint" in why}
     for c in sorted(set(cuts) - by_sdc):
         p.append(f"SDC cut {c[0]} {c[1]}->{c[2]} is not disabled in OpenSTA")
     for c in sorted(by_sdc - set(cuts)):

@@ -15,8 +15,11 @@ CDL_DIR = PACKAGE_DIR / "cdl"
 MULLER_CELL = "C2_1"      # each Muller stage: a C-element ...
 ACK_CELL = "INV_2"        # ... and the inverter of its right-hand acknowledge
 # The Muller pipeline's handshake ports: request in and acknowledge out on the left,
-# request out and acknowledge in on the right.
-MULLER_PORTS = {"lreq": "input", "lack": "output", "rreq": "output", "rack": "input"}
+# request out and acknowledge in on the right. OpenSTA breaks each loop it finds at the
+# first back edge of a depth-first walk that starts from the root port whose name sorts
+# last (seen with OpenSTA 3.1.0): req_in after ack_in walks the request path first, so
+# that its back edges are the B->Y arcs the SDC cuts (uvkeep.block.loops checks this).
+MULLER_PORTS = {"req_in": "input", "ack_out": "output", "req_out": "output", "ack_in": "input"}
 
 
 def top_name(stages, muller=0):
@@ -32,15 +35,15 @@ def muller_names(i):
 
 def muller_stage_nets(muller):
     """[(C-element A net, B net, Y net, inverter A net)] per stage, left to right.
-    Stage i's C-element takes the request from the left (lreq or stage i-1's output) and
-    the inverted acknowledge from the right (stage i+1's output or rack, through the
-    stage's inverter, whose output is the net ackn<i>); stage 0's output is lack, the last
-    stage's is rreq. muller >= 2."""
-    outs = ["lack"] + [f"c{i}" for i in range(1, muller - 1)] + ["rreq"]
+    Stage i's C-element takes the request from the left (req_in or stage i-1's output) and
+    the inverted acknowledge from the right (stage i+1's output or ack_in, through the
+    stage's inverter, whose output is the net ackn<i>); stage 0's output is ack_out, the
+    last stage's is req_out. muller >= 2."""
+    outs = ["ack_out"] + [f"c{i}" for i in range(1, muller - 1)] + ["req_out"]
     rows = []
     for i in range(muller):
-        a = "lreq" if i == 0 else outs[i - 1]
-        right = "rack" if i == muller - 1 else outs[i + 1]
+        a = "req_in" if i == 0 else outs[i - 1]
+        right = "ack_in" if i == muller - 1 else outs[i + 1]
         rows.append((a, f"ackn{i}", outs[i], right))
     return rows
 

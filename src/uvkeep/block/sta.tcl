@@ -23,10 +23,6 @@ read_verilog [need UVK_NETLIST]
 link_design [need UVK_TOP]
 read_spef [need UVK_SPEF]
 read_sdc [need UVK_SDC]
-# OpenSTA finds the handshake loops before it reads the SDC and breaks each at an arc of
-# its own choosing (often a forward A->Y arc); dynamic loop breaking lets paths through
-# those arcs be timed, so that only the arcs the SDC disables stop a path.
-set sta_dynamic_loop_breaking 1
 puts "UVK_READ"
 puts "UVK_DISABLED_BEGIN"
 report_disabled_edges
