@@ -19,6 +19,18 @@ Definitions (the Liberty header states the same thresholds):
   nominal point (values table liberty.nominal_point), for the rising and the falling edge;
 - leakage: power drawn from VPWR at the DC operating point of each input state.
 
+A cell that holds state (manifest timing "state", such as C2_1) has its arcs from its
+next-state rule (uvkeep.cells.logic): for each input and edge, the side inputs and the held
+output from which that edge switches the output (C2_1: Y rises from A rising while B is high
+and Y low, falls from A falling while B is low and Y high). Each of its benches first drives
+the cell into that state: the inputs start at a vector that forces the held output, then
+change one at a time (each a STATE_PRE_RAMP_NS ramp, STATE_PRE_STEP_NS apart) to the start
+state, and a measurement at the measured edge checks that every output is at its held rail
+within FINAL_TOL of VDD; a bench that is not there cannot run (CannotRun names the bench,
+the point and the state). Its leakage is read for every stable state (six for C2_1, `when`
+naming the output too), one copy of the cell per state in one `op`, each output started at
+its held value by a .nodeset and checked at the operating point.
+
 A request names a manifest cell, or gives a cell description (uvkeep.cells.Cell) of a
 cell outside the manifest, such as the kit's nearest cell that a datasheet sets beside a
 uvkeep cell on this bench (specification 1.5): its pins in its netlist's order, their
@@ -33,8 +45,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from uvkeep.cells import cell as manifest_cell
+from uvkeep.cells import cell as manifest_cell, logic
 from uvkeep.char import ngspice
+from uvkeep.signoff import CannotRun
 from uvkeep.template import values
 
 T_DELAY_NS = 0.1           # input edge starts here
@@ -47,6 +60,21 @@ END_MARGIN_NS = 0.01       # windows end this far before the last time point
 # hangs on where the window ends, at 0.4%: under the 1% between a committed figure and
 # a regenerated one (values table, consistency.liberty_regenerated_rel).
 FINAL_TOL = 0.002
+# The benches of a state-holding cell: each input change that drives the cell into the
+# arc's start state is a ramp of STATE_PRE_RAMP_NS, the first at STATE_PRE_NS and the next
+# STATE_PRE_STEP_NS later; the measured edge comes STATE_PRE_STEP_NS after the last, once
+# the cell's inner nodes have settled (the energy window starts there).
+STATE_PRE_NS = 0.05
+STATE_PRE_RAMP_NS = 0.02
+STATE_PRE_STEP_NS = 0.15
+# Their windows: SETTLE_NS and 20 ns per pF already let C2_1's schematic netlist (tests/cases/
+# c2_1) settle within FINAL_TOL at every point of both corners; 40 keeps a margin for the
+# extracted cell's parasitics, where the combinational benches' 120 keeps INV_2's figures
+# where they were made. Their
+# step: 0.2 ns per pF of load, a fortieth of C2_1's output 20-80% time at that load (8 ns
+# per pF), moves no delay or transition by more than 0.03% against 1 ps steps.
+STATE_SETTLE_NS_PER_PF_X1 = 40.0
+STATE_STEP_NS_PER_PF_X1 = 0.2
 
 
 @dataclass(frozen=True)
@@ -55,6 +83,12 @@ class Arc:
     pin: str               # output
     sense: str             # positive_unate / negative_unate / non_unate
     side: tuple            # ((pin, 0/1), ...) side inputs that sensitise the arc
+    starts: tuple = ()     # a state-holding cell's: (("rise", logic.EdgeStart), ("fall", ...))
+
+    def start(self, edge):
+        """The start (side inputs, held outputs) of the bench of one input edge, or None for
+        a combinational cell's arc (its side inputs hold for both edges)."""
+        return dict(self.starts).get(edge)
 
 
 def _func(expr):
@@ -72,8 +106,11 @@ def _evaluate(f, assignment):
 
 
 def timing_arcs(c):
-    """Arcs of a combinational cell from its manifest function, each with the first side
-    assignment that sensitises it and its unateness over all side assignments."""
+    """Arcs of a cell from its manifest function: of a combinational cell, each with the
+    first side assignment that sensitises it and its unateness over all side assignments;
+    of a state-holding cell, state_arcs."""
+    if c.timing == "state":
+        return state_arcs(c)
     arcs = []
     for out, expr in c.function.items():
         f = _func(expr)
@@ -99,8 +136,37 @@ def timing_arcs(c):
     return arcs
 
 
+def state_arcs(c):
+    """Arcs of a state-holding cell: each input on which an output's next-state rule
+    depends, with the one start per input edge (logic.edge_starts) from which the edge
+    switches the output; positive_unate when the output follows the input on both edges,
+    negative_unate when it opposes it on both. An edge with no start, or with more than one
+    (a timing group without `when` could not say which it describes), is an error."""
+    logic.require(c)
+    arcs = []
+    for out, expr in c.function.items():
+        for inp in [p for p in c.inputs if p in logic.names(expr)]:
+            starts, follows = [], set()
+            for edge in ("rise", "fall"):
+                found = logic.edge_starts(c, inp, out, edge)
+                if len(found) != 1:
+                    raise ValueError(f"{c.name} {inp}->{out}: {len(found)} start states switch {out} "
+                                     f"on {inp} {edge}; a bench needs exactly one")
+                starts.append((edge, found[0]))
+                held = dict(found[0].held)[out]
+                follows.add((held == 0) == (edge == "rise"))
+            sense = ("positive_unate" if follows == {True} else
+                     "negative_unate" if follows == {False} else "non_unate")
+            arcs.append(Arc(inp, out, sense, starts[0][1].side, tuple(starts)))
+    return arcs
+
+
 def leakage_states(c):
-    """Every input state, with its Liberty `when` string (no `when` for a cell without inputs)."""
+    """Every input state, with its Liberty `when` string (no `when` for a cell without
+    inputs); of a state-holding cell, every stable state (logic.states) with its `when`,
+    which names the outputs too."""
+    if c.timing == "state":
+        return [(s, logic.when(c, s)) for s in logic.states(c)]
     states = []
     for bits in itertools.product((0, 1), repeat=len(c.inputs)):
         a = dict(zip(c.inputs, bits))
@@ -152,18 +218,57 @@ def _header(c, corner_name, netlist, title):
             _instance(c)]
 
 
-def _window(tin_ns, load_pf, drive):
+def _window(tin_ns, load_pf, drive, t_edge=T_DELAY_NS, state=False):
+    """(ramp, stop time, time step) of one point, in ns. A state-holding cell's benches run
+    several times the devices of an inverter's and start later (t_edge); their windows
+    settle by STATE_SETTLE_NS_PER_PF_X1 and their step grows with the load
+    (STATE_STEP_NS_PER_PF_X1), at 1 ps at least; the settling limit (FINAL_TOL) still
+    fails a point whose output has not reached its rail."""
     ramp = tin_ns / 0.6
-    tstop = T_DELAY_NS + ramp + SETTLE_NS + SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
-    step = min(1e-3, ramp / 20)
+    if not state:
+        tstop = t_edge + ramp + SETTLE_NS + SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
+        step = min(1e-3, ramp / 20)
+    else:
+        tstop = t_edge + ramp + SETTLE_NS + STATE_SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
+        step = min(ramp / 20, max(1e-3, STATE_STEP_NS_PER_PF_X1 * load_pf / max(drive, 1)))
     return round(ramp, 6), round(tstop, 3), round(step, 6)
+
+
+def start_vectors(c, arc, edge):
+    """The input vectors that drive a state-holding cell into the start of one arc and edge
+    (logic.approach): the first holds from the operating point on, each next one follows
+    STATE_PRE_STEP_NS after the last. The measured input keeps its starting value."""
+    st = arc.start(edge)
+    v0 = 0 if edge == "rise" else 1
+    vecs = logic.approach(c, {**dict(st.side), arc.related_pin: v0}, dict(st.held))
+    if any(v[arc.related_pin] != v0 for v in vecs):
+        raise ValueError(f"{c.name} {arc.related_pin}->{arc.pin} {edge}: the way into the start "
+                         f"state moves {arc.related_pin} itself")
+    return vecs
+
+
+def start_edge_time(vecs):
+    """The time (ns) of a state bench's measured edge after the start vectors `vecs`."""
+    return round(STATE_PRE_NS + (len(vecs) - 1) * STATE_PRE_STEP_NS, 6)
+
+
+def _start_pwl(vecs, pin, vdd):
+    """The PWL of one side input over the start vectors."""
+    pts = [(0.0, vecs[0][pin])]
+    for k in range(1, len(vecs)):
+        if vecs[k][pin] != vecs[k - 1][pin]:
+            t = STATE_PRE_NS + (k - 1) * STATE_PRE_STEP_NS
+            pts += [(t, vecs[k - 1][pin]), (t + STATE_PRE_RAMP_NS, vecs[k][pin])]
+    return " ".join(f"{round(t, 6)}n {vdd * b:g}" for t, b in pts)
 
 
 def arc_deck(c, arc, edge, corner_name, netlist, at=None):
     """Deck of one session: `edge` is the input edge ('rise' or 'fall'); returns
-    (deck text, expected names, point list). at: the (input transition ns, load pF) points
-    to simulate instead of the table grid (None: the grid); the nominal point is always
-    simulated last."""
+    (deck text, expected names, point list, output edge, time of the measured input edge
+    in ns). at: the (input transition ns, load pF) points to simulate instead of the table
+    grid (None: the grid); the nominal point is always simulated last. A state-holding
+    cell's bench first drives it into the arc's start state (start_vectors) and measures
+    its held outputs just before the measured edge (b<point>_<output>)."""
     vdd = ngspice.corner(corner_name)["voltage_v"]
     out_edge = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
     if arc.sense == "non_unate":
@@ -171,12 +276,24 @@ def arc_deck(c, arc, edge, corner_name, netlist, at=None):
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     idx1, idx2 = table_index(c.drive)
     nom = nominal_point(c.drive)
+    start = arc.start(edge)
+    if start is not None:
+        vecs = start_vectors(c, arc, edge)
+        t_edge = start_edge_time(vecs)
+    else:
+        t_edge = T_DELAY_NS
     lines = _header(c, corner_name, netlist, f"arc {arc.related_pin}->{arc.pin} input {edge}")
     lines += [f".param tin={nom[0]}n cl={nom[1]}p",
-              f"vin {_node(arc.related_pin)} 0 pulse({v0} {v1} {T_DELAY_NS}n {{tin/0.6}} {{tin/0.6}} 1 2)",
+              f"vin {_node(arc.related_pin)} 0 pulse({v0} {v1} {t_edge}n {{tin/0.6}} {{tin/0.6}} 1 2)",
               f"cload {_node(arc.pin)} 0 {{cl}}"]
-    for p, v in arc.side:
-        lines.append(f"vside_{p.lower()} {_node(p)} 0 {vdd if v else 0.0}")
+    if start is None:
+        for p, v in arc.side:
+            lines.append(f"vside_{p.lower()} {_node(p)} 0 {vdd if v else 0.0}")
+    else:
+        lines.append("* into the start state " + logic.when(c, {**vecs[-1], **dict(start.held)})
+                     + " from " + " then ".join(logic.when(c, v) for v in vecs))
+        for p in [q for q in c.inputs if q != arc.related_pin]:
+            lines.append(f"vside_{p.lower()} {_node(p)} 0 pwl({_start_pwl(vecs, p, vdd)})")
     y, a = _node(arc.pin), _node(arc.related_pin)
     lo, hi = 0.2 * vdd, 0.8 * vdd
     tr_from, tr_to = (lo, hi) if out_edge == "rise" else (hi, lo)
@@ -187,23 +304,27 @@ def arc_deck(c, arc, edge, corner_name, netlist, at=None):
         grid = [("p", k, t, l) for k, (t, l) in enumerate(at)]
     for i, j, tin, load in grid + [("n", "", nom[0], nom[1])]:
         k = f"{i}{j}"
-        ramp, tstop, step = _window(tin, load, c.drive)
+        ramp, tstop, step = _window(tin, load, c.drive, t_edge, state=start is not None)
         tend = round(tstop - END_MARGIN_NS, 6)
         ctl += ["destroy all",
                 f"alterparam tin={tin}n", f"alterparam cl={load}p", "reset",
                 f"tran {step}n {tstop}n 0 {step}n",
                 f"meas tran d{k} trig v({a}) val={vdd / 2} {edge}=1 targ v({y}) val={vdd / 2} {out_edge}=1",
                 f"meas tran s{k} trig v({y}) val={tr_from} {out_edge}=1 targ v({y}) val={tr_to} {out_edge}=1",
-                f"meas tran q{k} integ i(vpwr) from={T_DELAY_NS}n to={tend}n",
+                f"meas tran q{k} integ i(vpwr) from={t_edge}n to={tend}n",
                 f"meas tran l{k} find i(vpwr) at={tend}n",
                 f"meas tran y{k} find v({y}) at={tend}n",
-                f"meas tran c{k} integ i(vin) from={T_DELAY_NS}n to={round(T_DELAY_NS + ramp, 6)}n"]
+                f"meas tran c{k} integ i(vin) from={t_edge}n to={round(t_edge + ramp, 6)}n"]
         names = [f"{m}{k}" for m in "dsqlyc"]
+        if start is not None:     # the held outputs, just before the measured edge
+            for o, _ in start.held:
+                ctl.append(f"meas tran b{k}_{o.lower()} find v({_node(o)}) at={t_edge}n")
+                names.append(f"b{k}_{o.lower()}")
         ctl += [f'echo "RES {n} $&{n}"' for n in names]
         expected += names
         points.append((i, j, tin, load, tend))
     ctl += ['echo "RES done 1"', ".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n", expected, points, out_edge
+    return "\n".join(lines + ctl) + "\n", expected, points, out_edge, t_edge
 
 
 def leakage_gmin():
@@ -235,6 +356,46 @@ def leakage_deck(c, corner_name, netlist):
     return "\n".join(lines + ctl) + "\n", expected
 
 
+def state_leakage_deck(c, corner_name, netlist):
+    """The leakage deck of a state-holding cell (section 5.2, as leakage_deck): one copy of
+    the cell per stable state, each with its own supply source and DC inputs, every output
+    started at its held value by a .nodeset (the bistable hold states have two operating
+    points), and one `op`; nothing else between a node and ground, gmin the values table's.
+    Each output's level at the operating point is measured (o<state>_<output>) so that a
+    copy that settled in the other state cannot pass for it."""
+    vdd = ngspice.corner(corner_name)["voltage_v"]
+    lines = [f"* uvkeep characterisation: {c.name} leakage of its stable states, corner {corner_name}",
+             *ngspice.model_lines(corner_name),
+             f'.include "{Path(netlist).resolve()}"',
+             "vgnd vgnd 0 0",
+             f".options gmin={leakage_gmin():g}"]
+    ctl, expected = [".control", "op"], []
+    for s, (st, when) in enumerate(leakage_states(c)):
+        supply = {"VPWR": f"vpwr_s{s}", "VPB": f"vpwr_s{s}", "VGND": "vgnd", "VNB": "vgnd"}
+        node = {p: f"{_node(p)}_s{s}" for p in c.inputs + c.outputs}
+        lines += [f"* state {s}: {when}", f"vpwr_s{s} vpwr_s{s} 0 {vdd}"]
+        lines += [f"vin_{p.lower()}_s{s} {node[p]} 0 {vdd if st[p] else 0.0}" for p in c.inputs]
+        lines.append(f"xdut_s{s} {' '.join(supply.get(p) or node[p] for p in c.pins)} {c.name}")
+        lines += [f".nodeset v({node[p]})={vdd if st[p] else 0.0}" for p in c.outputs]
+        ctl += [f"let k{s} = -i(vpwr_s{s})", f'echo "RES k{s} $&k{s}"']
+        expected.append(f"k{s}")
+        for p in c.outputs:
+            ctl += [f"let o{s}_{p.lower()} = v({node[p]})", f'echo "RES o{s}_{p.lower()} $&o{s}_{p.lower()}"']
+            expected.append(f"o{s}_{p.lower()}")
+    ctl += ['echo "RES done 1"', ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n", expected
+
+
+def check_start(what, c, state, measured, vdd):
+    """Raise CannotRun unless every output of `state` lies within FINAL_TOL of VDD of its
+    rail in `measured` ({output: volts}): the bench `what` did not start where it says."""
+    bad = [f"{o} at {measured[o]:.4g} V" for o in c.outputs if o in state
+           and abs(measured[o] - (vdd if state[o] else 0.0)) > FINAL_TOL * vdd]
+    if bad:
+        raise CannotRun(f"{what}: not in the state {logic.when(c, state)}: {', '.join(bad)} "
+                        f"(each output must lie within {FINAL_TOL:.1%} of VDD {vdd:g} V of its rail)")
+
+
 @dataclass
 class Request:
     cell: object            # a manifest cell's name, or a uvkeep.cells.Cell describing another
@@ -256,16 +417,18 @@ def _jobs(req):
     base = f"{c.name}__{req.corner}"
     jobs = []
     if req.leakage:
-        deck, exp = leakage_deck(c, req.corner, req.netlist)
+        deck, exp = (state_leakage_deck if c.timing == "state" else leakage_deck)(
+            c, req.corner, req.netlist)
         jobs.append(ngspice.Job(f"{base}__leakage", deck, exp, {"req": req, "kind": "leakage"}))
     elif req.at is None:
         raise ValueError(f"{c.name}: a request for whole tables has a leakage session")
     for n, arc in enumerate(timing_arcs(c)):
         for edge in ("rise", "fall"):
-            deck, exp, points, out_edge = arc_deck(c, arc, edge, req.corner, req.netlist, req.at)
+            deck, exp, points, out_edge, t_edge = arc_deck(c, arc, edge, req.corner, req.netlist,
+                                                           req.at)
             jobs.append(ngspice.Job(f"{base}__arc{n}_{arc.related_pin}_{arc.pin}_{edge}", deck, exp,
                                     {"req": req, "kind": "arc", "arc": arc, "edge": edge,
-                                     "out_edge": out_edge, "points": points}))
+                                     "out_edge": out_edge, "points": points, "t_edge": t_edge}))
     return jobs
 
 
@@ -284,19 +447,29 @@ def _assemble(req, jobs, results):
     for p in c.pins:
         d = {"direction": c.directions[p]}
         if p in c.function:
-            d["function"] = c.function[p]
+            d["next_state" if c.timing == "state" else "function"] = c.function[p]
         data["pins"][p] = d
     for job in jobs:
         r, m = results[job.name], job.meta
         if m["kind"] == "leakage":
-            for s, (_, when) in enumerate(leakage_states(c)):
+            for s, (st, when) in enumerate(leakage_states(c)):
+                if c.timing == "state":
+                    check_start(f"{job.name} (state {s})", c, st,
+                                {o: r[f"o{s}_{o.lower()}"] for o in c.outputs}, vdd)
                 data["leakage"].append({"when": when, "value_nw": r[f"k{s}"] * vdd * 1e9})
             continue
         arc, out_edge = m["arc"], m["out_edge"]
         rail = vdd if out_edge == "rise" else 0.0
+        t_edge = m.get("t_edge", T_DELAY_NS)
+        start = arc.start(m["edge"])
         tab = {"delay": {}, "transition": {}, "energy": {}}
         for i, j, tin, load, tend in m["points"]:
             k = f"{i}{j}"
+            if start is not None:
+                st = {**dict(start.side), arc.related_pin: 0 if m["edge"] == "rise" else 1,
+                      **dict(start.held)}
+                check_start(f"{job.name} point {k}, before the measured {arc.related_pin} {m['edge']}",
+                            c, st, {o: r[f"b{k}_{o.lower()}"] for o, _ in start.held}, vdd)
             if abs(r[f"y{k}"] - rail) > FINAL_TOL * vdd:
                 raise ngspice.NgspiceError(
                     f"{job.name}: point {k}: output {r[f'y{k}']:.4g} V has not settled to {rail} V "
@@ -307,7 +480,7 @@ def _assemble(req, jobs, results):
                 if req.at is None:
                     continue
             e_supply = -vdd * r[f"q{k}"]
-            e_leak = -vdd * r[f"l{k}"] * (tend - T_DELAY_NS) * 1e-9
+            e_leak = -vdd * r[f"l{k}"] * (tend - t_edge) * 1e-9
             e_int = e_supply - e_leak - 0.5 * load * 1e-12 * vdd ** 2
             tab["delay"][(i, j)] = r[f"d{k}"] * 1e9
             tab["transition"][(i, j)] = r[f"s{k}"] * 1e9
