@@ -41,7 +41,13 @@ def corners():
 def patterns(c):
     """Input vectors, one per step: a Gray-code walk over every input combination, up and
     back down, starting from all inputs low. A cell with a CLK input is driven as domino
-    logic: each data vector is set with CLK low (precharge), then CLK rises (evaluate)."""
+    logic: each data vector is set with CLK low (precharge), then CLK rises (evaluate). A
+    cell that holds state (manifest timing "state") is driven by uvkeep.cells.logic.walk:
+    every single-input change between its stable states, so every state is sampled, each
+    hold state among them (C2_1: A and B unequal after Y rose, and after Y fell)."""
+    if c.timing == "state":
+        from uvkeep.cells import logic
+        return logic.walk(c)
     data = [p for p in c.inputs if p != "CLK"]
     n = len(data)
     gray = [i ^ (i >> 1) for i in range(2 ** n)]
@@ -299,6 +305,10 @@ def run(cell: str, gds: Path | None = None, workdir=None, model=None) -> Postlay
     if c.kind == "logic":
         test = (f"ngspice on the extracted netlist with R and C against the Verilog model, "
                 f"corners {', '.join(cs)}")
+        if c.timing == "state":
+            from uvkeep.cells import logic
+            test += (f"; {len(patterns(c))} input vectors through every change between the "
+                     f"{len(logic.states(c))} stable states")
     else:
         test = (f"DC: VPWR at VDD, VGND at 0, |I| of each supply below {DC_CURRENT_BOUND_A:g} A "
                 f"(no conduction path), corners {', '.join(cs)}")

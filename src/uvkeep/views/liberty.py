@@ -95,6 +95,8 @@ def _cell(d, max_tran):
         out.append("    }")
     out += ['    pg_pin ("VPWR") {', '      pg_type : primary_power;', '      voltage_name : "VPWR";', "    }",
             '    pg_pin ("VGND") {', '      pg_type : primary_ground;', '      voltage_name : "VGND";', "    }"]
+    if c.timing == "state":
+        out += statetable(c)
     for p in c.pins:
         if p in ("VPWR", "VGND"):
             continue
@@ -110,6 +112,8 @@ def _cell(d, max_tran):
         else:
             if "function" in pd:
                 out.append(f'      function : "{pd["function"]}";')
+            if c.timing == "state":
+                out.append(f'      internal_node : "{p}";')
             out += [f"      max_capacitance : {_n(pd['max_capacitance'])};",
                     f"      max_transition : {_n(max_tran)};"]
             for a in [a for a in d["arcs"] if a["pin"] == p]:
@@ -129,6 +133,28 @@ def _cell(d, max_tran):
         out.append("    }")
     out.append("  }")
     return out
+
+
+def statetable(c):
+    """The statetable group of a state-holding cell (Liberty: input values : held value :
+    next value, N for no change) from its next-state rule: a row per input state, the
+    value the inputs force or N where the cell holds. For readers that model state from it;
+    OpenSTA times the cell by its explicit timing arcs alone."""
+    from uvkeep.cells import logic
+    import itertools
+    if len(c.function) != 1:
+        raise ValueError(f"{c.name}: a statetable of more than one output is not written here")
+    (out,) = c.function
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(c.inputs)):
+        f = logic.forced(c, dict(zip(c.inputs, bits)))
+        nxt = "N" if f is None else "LH"[f[out]]
+        rows.append(" ".join("LH"[b] for b in bits) + f" : - : {nxt}")
+    sep = ", \\\n" + " " * 14
+    ins = " ".join(c.inputs)
+    return [f'    statetable ("{ins}", "{out}") {{',
+            f'      table : "{sep.join(rows)}";',
+            "    }"]
 
 
 def write(cells_data, corner, path):

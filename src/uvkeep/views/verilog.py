@@ -8,6 +8,12 @@ USE_POWER_PINS defined (as the kit's models use it) an output goes to x unless V
 VGND is 0. Tap and fill cells are empty modules with their supply ports, as in the kit's
 power-pin models.
 
+A cell that holds state (manifest timing "state", such as C2_1) gets a sequential UDP per
+output, written from its next-state rule (uvkeep.cells.logic) over 0, 1 and x: a row for
+each input and held value, the next value where every 0/1 reading of the x's agrees and x
+where they do not. Its module drives the output from the UDP, as an inverter's drives it
+from an assign.
+
 Path delays in the specify blocks are read from the Liberty file passed in (the typical
 corner's): cell_rise and cell_fall interpolated at the values table's nominal point. They
 are never computed here. Icarus applies them only with -gspecify.
@@ -67,8 +73,43 @@ def _timing_arcs(lib, cell_name):
     return out
 
 
+def udp_name(c, out):
+    return f"uvkeep_{c.name}_{out}"
+
+
+def udp(c, out):
+    """The sequential UDP of one output of a state-holding cell, from its next-state rule:
+    inputs in declared order, then the held value; x where the 0/1 readings disagree."""
+    import itertools
+    from uvkeep.cells import logic
+    logic.require(c)
+    expr = c.function[out]
+    rows = []
+    for vals in itertools.product("01x", repeat=len(c.inputs) + 1):
+        pins = list(c.inputs) + [out]
+        choices = [(0, 1) if v == "x" else (int(v),) for v in vals]
+        got = {logic.value(expr, dict(zip(pins, bits))) for bits in itertools.product(*choices)}
+        nxt = str(got.pop()) if len(got) == 1 else "x"
+        rows.append(f"    {' '.join(vals[:-1])} : {vals[-1]} : {nxt};")
+    return [f"// {c.name} {out}: next-state rule {expr} ({out} is the held value)",
+            f"primitive {udp_name(c, out)} ({out}, {', '.join(c.inputs)});",
+            f"  output {out};",
+            f"  reg {out};",
+            *[f"  input {p};" for p in c.inputs],
+            "  table",
+            f"  // {' '.join(c.inputs)} : {out} : {out}+",
+            *rows,
+            "  endtable",
+            "endprimitive",
+            ""]
+
+
 def _module(c, lib, lib_name):
-    lines = ["`celldefine", f"module {c.name} ({', '.join(c.pins)});"]
+    lines = []
+    if c.timing == "state":
+        for out in c.function:
+            lines += udp(c, out)
+    lines += ["`celldefine", f"module {c.name} ({', '.join(c.pins)});"]
     for p in c.pins:
         d = c.directions[p]
         lines.append(f"  {'input' if d == 'inout' else d} {p};")
@@ -76,7 +117,11 @@ def _module(c, lib, lib_name):
         lines += [f"  // {c.kind} cell: no logic", "endmodule", "`endcelldefine", ""]
         return lines
     for out, expr in c.function.items():
-        v = to_verilog(expr)
+        if c.timing == "state":
+            v = f"{out}_state"
+            lines += [f"  wire {v};", f"  {udp_name(c, out)} state_{out} ({v}, {', '.join(c.inputs)});"]
+        else:
+            v = to_verilog(expr)
         lines += ["`ifdef USE_POWER_PINS",
                   f"  assign {out} = (VPWR === 1'b1 && VGND === 1'b0) ? {v} : 1'bx;",
                   "`else",
