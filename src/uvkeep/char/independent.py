@@ -110,6 +110,11 @@ TMAX_S = 1e-12                      # largest time step: 1 ps, a sixteenth of th
 SETTLE_S = 3e-9                     # each half: the slowest ramp, this, and the load term
 SETTLE_S_PER_F_X1 = 150e-9 / 1e-12  # 150 ns per pF of load per unit of drive
 END_MARGIN_S = 10e-12               # energy windows end this far before the next edge
+# A state-holding cell's copies: each side-input change into an edge's start state is a
+# PRE_RAMP_S ramp, PRE_LEAD_S before the next change or the measured edge; the output is
+# checked at its held rail (within FINAL_TOL) when the measured edge starts.
+PRE_RAMP_S = 30e-12
+PRE_LEAD_S = 200e-12
 # An output must end within this fraction of VDD of its rail: one that ends d*VDD short
 # leaves d*C*VDD^2 of supply energy out of the window, 2d of the C*VDD^2/2 an energy figure
 # carries at large loads; 0.2% keeps that at 0.4%, under the 1% of the values table's
@@ -233,11 +238,78 @@ def _value(f, state):
     return int(bool(v))
 
 
+def holds_state(c):
+    """Whether the manifest says the cell holds state: its function is then a next-state
+    rule that names the output itself for the held value."""
+    return getattr(c, "timing", "combinational") == "state"
+
+
+def stable_states(c):
+    """Every assignment of a state-holding cell's inputs and outputs that its next-state
+    rule gives back unchanged (the bench's own reading of the rule, inputs then outputs)."""
+    pins = list(c.inputs) + list(c.function)
+    rules = {o: _function(e) for o, e in c.function.items()}
+    for o, f in rules.items():
+        unknown = {str(x) for x in f.free_symbols} - set(pins)
+        if unknown:
+            raise CannotRun(f"{c.name}: the next-state rule of {o} names pins {sorted(unknown)} "
+                            "that are neither inputs nor outputs of the cell manifest")
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        s = dict(zip(pins, bits))
+        if all(_value(f, s) == s[o] for o, f in rules.items()):
+            out.append(s)
+    return out
+
+
+def _next(c, state):
+    """The stable state a state-holding cell reaches from `state` (its inputs just changed):
+    the rule applied until the outputs stop moving; None if they never do."""
+    rules = {o: _function(e) for o, e in c.function.items()}
+    s = dict(state)
+    for _ in range(4 * len(rules) + 2):
+        nxt = {o: _value(f, s) for o, f in rules.items()}
+        if all(s[o] == v for o, v in nxt.items()):
+            return s
+        s.update(nxt)
+    return None
+
+
+def state_arcs(c):
+    """[(related_pin, pin, starts)] of a state-holding cell: each input its rule names, with,
+    per input edge, the one stable state (side inputs and held outputs) from which that
+    edge switches the output: starts = {"rise": {"side": {...}, "held": {...}}, "fall": ...}."""
+    states = stable_states(c)
+    out = []
+    for pin, expr in c.function.items():
+        names = {str(x) for x in _function(expr).free_symbols}
+        for inp in [q for q in c.inputs if q in names]:
+            starts = {}
+            for edge, v0 in (("rise", 0), ("fall", 1)):
+                found = []
+                for s in states:
+                    if s[inp] != v0:
+                        continue
+                    after = _next(c, {**s, inp: 1 - v0})
+                    if after is not None and after[pin] != s[pin]:
+                        found.append({"side": {q: s[q] for q in c.inputs if q != inp},
+                                      "held": {o: s[o] for o in c.function}})
+                if len(found) != 1:
+                    raise CannotRun(f"{c.name} {inp}->{pin}: {len(found)} stable states switch {pin} "
+                                    f"on {inp} {edge}; the bench measures an edge from exactly one")
+                starts[edge] = found[0]
+            out.append((inp, pin, starts))
+    return out
+
+
 def functional_arcs(c):
     """[(related_pin, pin, side assignment)] of a cell: each input on which an output
     depends, with the side inputs that make the output follow it. An arc sensitised by more
     than one side assignment cannot be re-simulated (a Liberty timing group without `when`
-    does not say which one it describes)."""
+    does not say which one it describes). For a state-holding cell, state_arcs: the side
+    assignment is then one start per input edge."""
+    if holds_state(c):
+        return state_arcs(c)
     out = []
     for pin, expr in c.function.items():
         f = _function(expr)
@@ -265,7 +337,10 @@ def functional_arcs(c):
 
 
 def input_states(c):
-    """Every input state of a cell, in the order of its inputs."""
+    """Every input state of a cell, in the order of its inputs; of a state-holding cell,
+    every stable state (stable_states), whose outputs its `when` strings name too."""
+    if holds_state(c):
+        return stable_states(c)
     return [dict(zip(c.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(c.inputs))]
 
 
@@ -352,7 +427,8 @@ def plan(lib, corner, where):
             arcs.append({"related_pin": rel, "pin": pin, "side": side,
                          "points": sorted(points)})
         cells[name] = {"drive": c.drive, "inputs": list(c.inputs), "outputs": list(c.outputs),
-                       "pins": list(c.pins), "arcs": arcs, "states": input_states(c)}
+                       "pins": list(c.pins), "arcs": arcs, "states": input_states(c),
+                       "state": holds_state(c)}
     return {"corner": corner, "header": h, "cells": cells}
 
 
@@ -481,32 +557,116 @@ def ramp_time_s(h, tin, edge):
     return tin * h["time_s"] * h["slew_derate"] / span
 
 
-def copies(p, name):
-    """The copies of one cell's transient run: [{arc, point, load_f, ramps}] and the half
-    period, long enough for the slowest ramp and the largest load of all copies."""
+def _side_path(c, fixed, src, dst, held):
+    """Side-input assignments, one input changed at a time, from `src` to `dst` with the
+    inputs `fixed` as they are, each a stable state holding the outputs `held`; None when no
+    order of the changes keeps them held."""
+    differ = [q for q in src if src[q] != dst[q]]
+    for order in itertools.permutations(differ):
+        cur, path = dict(src), []
+        for q in order:
+            cur = {**cur, q: dst[q]}
+            st = {**fixed, **cur, **held}
+            if _next(c, st) != st:
+                break
+            path.append(dict(cur))
+        else:
+            return path
+    return None
+
+
+def start_sequence(c, a):
+    """How a copy of a state-holding cell reaches the starts of arc `a` (state_arcs), the
+    bench's own way: (first side assignment, side changes before the rise, side changes
+    before the fall). The run begins, measured input low, at side inputs that decide the
+    held output whichever value the cell held (the fewest changes away from the rise's
+    start), then changes one side input at a time into each start, keeping the output held;
+    after the rise the output holds the fall's start value, or the bench cannot run."""
+    inp, pin, st = a["related_pin"], a["pin"], a["side"]
+    others = [q for q in c.inputs if q != inp]
+    rise, fall = st["rise"], st["fall"]
+    best = None
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        f = dict(zip(others, bits))
+        ends = [_next(c, {**f, inp: 0, **dict(zip(c.function, hb))})
+                for hb in itertools.product((0, 1), repeat=len(c.function))]
+        if any(e is None or any(e[o] != v for o, v in rise["held"].items()) for e in ends):
+            continue
+        path = _side_path(c, {inp: 0}, f, rise["side"], rise["held"])
+        if path is not None and (best is None or len(path) < len(best[1])):
+            best = (f, path)
+    if best is None:
+        raise CannotRun(f"{c.name} {inp}->{pin}: no side inputs decide {pin} and lead into the start "
+                        f"of the {inp} rise")
+    after = _next(c, {**rise["side"], inp: 1, **rise["held"]})
+    if after is None or any(after[o] != v for o, v in fall["held"].items()):
+        raise CannotRun(f"{c.name} {inp}->{pin}: after the {inp} rise the cell does not hold the "
+                        f"start of the {inp} fall")
+    down = _side_path(c, {inp: 1}, rise["side"], fall["side"], fall["held"])
+    if down is None:
+        raise CannotRun(f"{c.name} {inp}->{pin}: no side-input changes lead from the {inp} rise "
+                        f"into the start of the {inp} fall")
+    return best[0], best[1], down
+
+
+def copies(p, name, arcs=None):
+    """The copies of one transient run of a cell (of `arcs`, default all of its arcs):
+    [{arc, point, load_f, ramps}] and the half period, long enough for the slowest ramp and
+    the largest load of all copies. A copy of a state-holding cell also has its start
+    sequence ("start": start_sequence), and each half of its run leaves PRE_LEAD_S per side
+    change before the next measured edge."""
     h, cp = p["header"], p["cells"][name]
     out = []
-    for a in cp["arcs"]:
+    for a in (cp["arcs"] if arcs is None else arcs):
+        seq = start_sequence(_cell(name), a) if cp.get("state") else None
         for tin, load in a["points"]:
             out.append({"arc": a, "point": (tin, load), "load_f": load * h["cap_f"],
                         "ramp_rise_s": ramp_time_s(h, tin, "rise"),
-                        "ramp_fall_s": ramp_time_s(h, tin, "fall")})
+                        "ramp_fall_s": ramp_time_s(h, tin, "fall"), "start": seq})
     if not out:
         return out, 0.0
     ramp = max(max(k["ramp_rise_s"], k["ramp_fall_s"]) for k in out)
     load = max(k["load_f"] for k in out)
     half = ramp + SETTLE_S + SETTLE_S_PER_F_X1 * load / max(cp["drive"], 1)
+    if cp.get("state"):
+        half += PRE_LEAD_S * max(len(k["start"][2]) for k in out)
     return out, half
 
 
-def transient_deck(p, name, netlist, ports):
-    """The transient deck of one cell: a copy per (arc, point), each with its own supply
-    source, input ramp (rise at T_START_S, fall half a run later), side inputs and load."""
+def _pre_pwl(first, changes, times, q, vdd):
+    """PWL points of side input q: `first` from the start, each change (a side assignment)
+    a PRE_RAMP_S ramp from its time in `times`."""
+    pts, cur = [(0.0, first[q])], first[q]
+    for ch, t in zip(changes, times):
+        if ch[q] != cur:
+            pts += [(t, cur), (t + PRE_RAMP_S, ch[q])]
+            cur = ch[q]
+    return pts
+
+
+def run_times(cs, half):
+    """(t_rise, t_rise_stop, t_fall, t_end) of a run: the measured rise, the end of its half
+    (before the side changes into the fall's start), the fall, the end."""
+    if cs and cs[0]["start"] is not None:
+        n_up = max(len(k["start"][1]) for k in cs)
+        n_down = max(len(k["start"][2]) for k in cs)
+        t_rise = T_START_S + PRE_LEAD_S * n_up
+        t_fall = t_rise + half
+        return t_rise, t_fall - PRE_LEAD_S * n_down, t_fall, t_fall + half
+    return T_START_S, T_START_S + half, T_START_S + half, T_START_S + 2 * half
+
+
+def transient_deck(p, name, netlist, ports, arcs=None):
+    """The transient deck of one run of a cell (of `arcs`, default all of its arcs): a copy
+    per (arc, point), each with its own supply source, input ramp (rise at T_START_S, fall
+    half a run later), side inputs and load. A copy of a state-holding cell starts at the
+    side inputs of its start sequence and changes them, PRE_LEAD_S apart, into the start of
+    each measured edge (the rise later by PRE_LEAD_S per change before it)."""
     h, cp = p["header"], p["cells"][name]
     vdd = _values()["corners"][p["corner"]]["voltage_v"]
     gmin = _values()["liberty"]["leakage_gmin_max"]
-    cs, half = copies(p, name)
-    t_fall, t_end = T_START_S + half, T_START_S + 2 * half
+    cs, half = copies(p, name, arcs)
+    t_rise, t_rise_stop, t_fall, t_end = run_times(cs, half)
     lines = [f"* uvkeep independent bench: {name} transient, corner {p['corner']}",
              *_model_lines(p["corner"]),
              f'.include "{Path(netlist).resolve()}"',
@@ -519,9 +679,18 @@ def transient_deck(p, name, netlist, ports):
         inp, out = nodes[a["related_pin"]], nodes[a["pin"]]
         lines += [f"* copy {k}: {a['related_pin']}->{a['pin']} at transition {c['point'][0]:g}, load {c['point'][1]:g}",
                   f"vdd_{tag} vpwr_{tag} 0 {vdd}",
-                  f"vin_{tag} {inp} 0 pwl(0 0 {T_START_S:.6e} 0 {T_START_S + c['ramp_rise_s']:.6e} {vdd} "
+                  f"vin_{tag} {inp} 0 pwl(0 0 {t_rise:.6e} 0 {t_rise + c['ramp_rise_s']:.6e} {vdd} "
                   f"{t_fall:.6e} {vdd} {t_fall + c['ramp_fall_s']:.6e} 0 {t_end:.6e} 0)"]
-        lines += [f"vside_{q.lower()}_{tag} {nodes[q]} 0 {vdd if b else 0}" for q, b in a["side"].items()]
+        if c["start"] is None:
+            lines += [f"vside_{q.lower()}_{tag} {nodes[q]} 0 {vdd if b else 0}" for q, b in a["side"].items()]
+        else:
+            first, up, down = c["start"]
+            times = ([t_rise - PRE_LEAD_S * (len(up) - n) for n in range(len(up))]
+                     + [t_fall - PRE_LEAD_S * (len(down) - n) for n in range(len(down))])
+            for q in first:
+                pts = _pre_pwl(first, up + down, times, q, vdd)
+                lines.append(f"vside_{q.lower()}_{tag} {nodes[q]} 0 pwl("
+                             + " ".join(f"{t:.6e} {vdd * b:g}" for t, b in pts) + ")")
         lines += [f"cload_{tag} {out} 0 {c['load_f']:.6e}",
                   _instance(tag, name, ports, cp["pins"], nodes)]
         vecs += [f"v({inp})", f"v({out})", f"i(vdd_{tag})", f"i(vin_{tag})"]
@@ -529,7 +698,7 @@ def transient_deck(p, name, netlist, ports):
               f"tran {TMAX_S:.6e} {t_end:.6e} 0 {TMAX_S:.6e}",
               f"wrdata wave.txt {' '.join(vecs)}",
               f"echo {END_MARKER}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", cs, (T_START_S, t_fall, t_end)
+    return "\n".join(lines) + "\n", cs, (t_rise, t_rise_stop, t_fall, t_end)
 
 
 def leakage_deck(p, name, netlist, ports):
@@ -547,9 +716,16 @@ def leakage_deck(p, name, netlist, ports):
         tag = f"s{s}"
         nodes = {q: f"{q.lower()}_{tag}" for q in cp["inputs"] + cp["outputs"]}
         lines.append(f"vdd_{tag} vpwr_{tag} 0 {vdd}")
-        lines += [f"vi_{q.lower()}_{tag} {nodes[q]} 0 {vdd if b else 0}" for q, b in state.items()]
+        lines += [f"vi_{q.lower()}_{tag} {nodes[q]} 0 {vdd if b else 0}" for q, b in state.items()
+                  if q in cp["inputs"]]
         lines.append(_instance(tag, name, ports, cp["pins"], nodes))
+        # a state-holding cell's held outputs: the operating point is sought from them
+        lines += [f".nodeset v({nodes[q]})={vdd if b else 0}" for q, b in state.items()
+                  if q in cp["outputs"]]
     vecs = " ".join(f"i(vdd_s{s})" for s in range(len(cp["states"])))
+    if cp.get("state"):
+        vecs += " " + " ".join(f"v({q.lower()}_s{s})" for s in range(len(cp["states"]))
+                               for q in cp["outputs"])
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "op", f"wrdata leak_max.txt {vecs}",
               f"option gmin={gmin * GMIN_LOW_FACTOR:g}",
@@ -642,7 +818,9 @@ def measure_edges(p, name, cs, times, w, leak_w, path="wave.txt"):
     h, cp = p["header"], p["cells"][name]
     vdd = _values()["corners"][p["corner"]]["voltage_v"]
     t = _column(w, "time", path)
-    t_rise, t_fall, t_end = times
+    if len(times) == 3:                      # (t_rise, t_fall, t_end): no side changes
+        times = (times[0], times[1], times[1], times[2])
+    t_rise, t_rise_stop, t_fall, t_end = times
     arcs, caps = {}, {}
     for k, c in enumerate(cs):
         a = c["arc"]
@@ -655,9 +833,18 @@ def measure_edges(p, name, cs, times, w, leak_w, path="wave.txt"):
         key = f"{a['related_pin']}->{a['pin']}"
         rec = arcs.setdefault(key, {"senses": set(), "points": {}})
         figs = rec["points"].setdefault(tuple(c["point"]), {})
-        for edge, t0, t1, ramp in (("rise", t_rise, t_fall, c["ramp_rise_s"]),
+        for edge, t0, t1, ramp in (("rise", t_rise, t_rise_stop, c["ramp_rise_s"]),
                                    ("fall", t_fall, t_end, c["ramp_fall_s"])):
             before, after = np.interp(t0, t, vout), np.interp(t1 - END_MARGIN_S, t, vout)
+            if c.get("start") is not None:       # the held output, as the edge starts
+                held = a["side"][edge]["held"][a["pin"]]
+                if abs(before - vdd * held) > FINAL_TOL * vdd:
+                    st = {**a["side"][edge]["side"], a["related_pin"]: 0 if edge == "rise" else 1,
+                          **a["side"][edge]["held"]}
+                    raise CannotRun(f"{name} copy {k} ({key}): not in the start state "
+                                    + "&".join(q if v else "!" + q for q, v in st.items())
+                                    + f" of the {a['related_pin']} {edge}: {a['pin']} at "
+                                    f"{before:.4g} V at {t0 * 1e9:.3f} ns")
             if abs(after - before) < SWITCH_FRACTION * vdd:
                 raise CannotRun(f"{name} copy {k} ({key}): output did not switch on the input {edge}")
             odir = 1 if after > before else -1
@@ -672,7 +859,14 @@ def measure_edges(p, name, cs, times, w, leak_w, path="wave.txt"):
             t_out = crossing(t, vout, h[f"output_threshold_pct_{oedge}"] * vdd, t0, t1, odir)
             lo = crossing(t, vout, h[f"slew_lower_threshold_pct_{oedge}"] * vdd, t0, t1, odir)
             hi = crossing(t, vout, h[f"slew_upper_threshold_pct_{oedge}"] * vdd, t0, t1, odir)
-            state = {**a["side"], a["related_pin"]: 1 if edge == "rise" else 0}
+            if c.get("start") is None:
+                state = {**a["side"], a["related_pin"]: 1 if edge == "rise" else 0}
+            else:                                 # the state after the edge, output switched
+                state = {**a["side"][edge]["side"], a["related_pin"]: 1 if edge == "rise" else 0,
+                         **{o: 1 - v for o, v in a["side"][edge]["held"].items()}}
+            if _state_key(state) not in leak_w:
+                raise CannotRun(f"{name} copy {k} ({key}): the state after the {edge}, "
+                                f"{state}, is not one of the leakage bench's")
             p_leak = leak_w[_state_key(state)]
             t_stop = t1 - END_MARGIN_S
             e_sup = -vdd * trapezoid(t, isup, t0, t_stop)
@@ -694,43 +888,86 @@ def _cell(name):
     return manifest_cell(name)
 
 
-def measure_cell(p, name, gds, workdir):
-    """Every figure of one cell: {"arcs", "capacitance", "leakage"} (file units)."""
+def _now(fn, *args):
+    """A finished future of fn(*args): measure_cell's runs when no pool is given."""
+    from concurrent.futures import Future
+    f = Future()
+    try:
+        f.set_result(fn(*args))
+    except Exception as e:  # held for .result(), as a pool's future holds it
+        f.set_exception(e)
+    return f
+
+
+def transient_runs(p, name):
+    """[(folder name, arcs)] of a cell's transient runs: one for all the arcs of a
+    combinational cell, one per arc of a state-holding cell (its copies run longer, and the
+    runs can share the workers)."""
+    cp = p["cells"][name]
+    if not cp["arcs"]:
+        return []
+    if not cp.get("state"):
+        return [("transient", None)]
+    return [(f"transient_{a['related_pin']}_{a['pin']}", [a]) for a in cp["arcs"]]
+
+
+def measure_cell(p, name, gds, workdir, submit=None):
+    """Every figure of one cell: {"arcs", "capacitance", "leakage"} (file units). submit:
+    how to run each step (fn, *args) -> future (default: at once, in this thread)."""
+    submit = submit or _now
     cp = p["cells"][name]
     workdir = Path(workdir)
-    net = extract(gds, name, p["corner"], workdir / "extract")
+    net = submit(extract, gds, name, p["corner"], workdir / "extract").result()
     ports = subckt_ports(net, name)
     vdd = _values()["corners"][p["corner"]]["voltage_v"]
     h = p["header"]
     run = workdir / name
-    _run_ngspice(leakage_deck(p, name, net, ports), run / "leakage")
+    steps = [submit(_run_ngspice, leakage_deck(p, name, net, ports), run / "leakage")]
+    decks = []
+    for folder, arcs in transient_runs(p, name):
+        deck, cs, times = transient_deck(p, name, net, ports, arcs)
+        decks.append((folder, cs, times))
+        steps.append(submit(_run_ngspice, deck, run / folder))
+    for f in steps:
+        f.result()
     hi, lo = (read_waves(run / "leakage" / f) for f in ("leak_max.txt", "leak_low.txt"))
     leakage, leak_w = [], {}
     for s, state in enumerate(cp["states"]):
         v = f"i(vdd_s{s})"
         w_hi = -float(_column(hi, v, run / "leakage" / "leak_max.txt")[0]) * vdd + 0.0    # + 0.0: no -0.0
         w_lo = -float(_column(lo, v, run / "leakage" / "leak_low.txt")[0]) * vdd + 0.0
+        if cp.get("state"):                   # each copy in its own state at both gmin
+            for q in cp["outputs"]:
+                for waves, f in ((hi, "leak_max.txt"), (lo, "leak_low.txt")):
+                    level = float(_column(waves, f"v({q.lower()}_s{s})", run / "leakage" / f)[0])
+                    if abs(level - vdd * state[q]) > FINAL_TOL * vdd:
+                        raise CannotRun(f"{name} leakage ({f}): the copy of state "
+                                        + "&".join(x if b else "!" + x for x, b in state.items())
+                                        + f" settled with {q} at {level:.4g} V")
         leak_w[_state_key(state)] = w_hi          # the transient runs at leakage_gmin_max
         leakage.append({"state": state, "value": w_lo / h["leakage_w"],
                         "at_gmin_max": w_hi / h["leakage_w"]})
     out = {"leakage": leakage, "arcs": {}, "capacitance": {}}
-    if cp["arcs"]:
-        deck, cs, times = transient_deck(p, name, net, ports)
-        _run_ngspice(deck, run / "transient")
-        w = read_waves(run / "transient" / "wave.txt")
-        out["arcs"], out["capacitance"] = measure_edges(p, name, cs, times, w, leak_w,
-                                                        run / "transient" / "wave.txt")
+    for folder, cs, times in decks:
+        w = read_waves(run / folder / "wave.txt")
+        arcs, caps = measure_edges(p, name, cs, times, w, leak_w, run / folder / "wave.txt")
+        out["arcs"].update(arcs)
+        for pin, c in caps.items():
+            out["capacitance"].setdefault(pin, {}).update(c)
     return out
 
 
 def measure(p, layouts, workdir, jobs=2):
     """The bench's figures for a plan: {cell: measure_cell(...)}. layouts: {cell: GDS path}.
-    Runs up to `jobs` cells at once, each with its own run folders."""
+    Every extraction and ngspice run of every cell shares one pool of `jobs` workers, each
+    run in its own folder."""
     missing = [n for n in p["cells"] if n not in layouts]
     if missing:
         raise CannotRun(f"no layout for {', '.join(missing)}")
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {n: ex.submit(measure_cell, p, n, layouts[n], workdir) for n in p["cells"]}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool, \
+            ThreadPoolExecutor(max_workers=max(1, len(p["cells"]))) as cells:
+        futs = {n: cells.submit(measure_cell, p, n, layouts[n], workdir, pool.submit)
+                for n in p["cells"]}
         return {n: f.result() for n, f in futs.items()}
 
 
