@@ -67,14 +67,23 @@ FINAL_TOL = 0.002
 STATE_PRE_NS = 0.05
 STATE_PRE_RAMP_NS = 0.02
 STATE_PRE_STEP_NS = 0.15
-# Their windows: SETTLE_NS and 20 ns per pF already let C2_1's schematic netlist (tests/cases/
-# c2_1) settle within FINAL_TOL at every point of both corners; 40 keeps a margin for the
-# extracted cell's parasitics, where the combinational benches' 120 keeps INV_2's figures
-# where they were made. Their
-# step: 0.2 ns per pF of load, a fortieth of C2_1's output 20-80% time at that load (8 ns
-# per pF), moves no delay or transition by more than 0.03% against 1 ps steps.
+# Their windows: STATE_SETTLE_NS after the input ramp, and a load term. After a C-element's
+# output has settled its supply current keeps a tail that decays about as 1/t (C2_1's
+# schematic netlist: about 20 nA at 2 ns, 2 nA at 10 ns), so its smallest energies grow by
+# about 1% per decade of window: 3 ns takes them to within 1% of a 10 ns window (C2_1
+# extracted, tt_025C_1v80, rise_power at 0.01 ns and 0.0005 pF, 2026-12-17). With 40 ns
+# per pF of load every point settles within FINAL_TOL with a margin (C2_1 extracted settled
+# at most 2.3 ns after the ramp, at 0.06 pF at ss_100C_1v60), where the combinational
+# benches' 120 keeps INV_2's figures where they were made. Their step: a twentieth of the
+# input ramp or 0.2 ns per pF of load (a fortieth of C2_1's output 20-80% time at that
+# load, about 8 ns per pF), whichever is smaller, and 2 ps at least; against 1 ps steps it
+# moved no delay by more than 0.05%, no transition by more than 0.09% and no supply charge
+# by more than 0.06% (C2_1 extracted, tt_025C_1v80, every point of the A->Y rise and fall
+# tables, 2026-12-17).
+STATE_SETTLE_NS = 3.0
 STATE_SETTLE_NS_PER_PF_X1 = 40.0
 STATE_STEP_NS_PER_PF_X1 = 0.2
+STATE_STEP_MIN_NS = 0.002
 
 
 @dataclass(frozen=True)
@@ -221,16 +230,17 @@ def _header(c, corner_name, netlist, title):
 def _window(tin_ns, load_pf, drive, t_edge=T_DELAY_NS, state=False):
     """(ramp, stop time, time step) of one point, in ns. A state-holding cell's benches run
     several times the devices of an inverter's and start later (t_edge); their windows
-    settle by STATE_SETTLE_NS_PER_PF_X1 and their step grows with the load
-    (STATE_STEP_NS_PER_PF_X1), at 1 ps at least; the settling limit (FINAL_TOL) still
-    fails a point whose output has not reached its rail."""
+    last STATE_SETTLE_NS and STATE_SETTLE_NS_PER_PF_X1 after the ramp, and their step is
+    the smaller of a twentieth of the ramp and STATE_STEP_NS_PER_PF_X1 times the load, at
+    least STATE_STEP_MIN_NS; the settling limit (FINAL_TOL) still fails a point whose output
+    has not reached its rail."""
     ramp = tin_ns / 0.6
     if not state:
         tstop = t_edge + ramp + SETTLE_NS + SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
         step = min(1e-3, ramp / 20)
     else:
-        tstop = t_edge + ramp + SETTLE_NS + STATE_SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
-        step = min(ramp / 20, max(1e-3, STATE_STEP_NS_PER_PF_X1 * load_pf / max(drive, 1)))
+        tstop = t_edge + ramp + STATE_SETTLE_NS + STATE_SETTLE_NS_PER_PF_X1 * load_pf / max(drive, 1)
+        step = max(STATE_STEP_MIN_NS, min(ramp / 20, STATE_STEP_NS_PER_PF_X1 * load_pf / max(drive, 1)))
     return round(ramp, 6), round(tstop, 3), round(step, 6)
 
 
@@ -546,12 +556,21 @@ def progress_printer(requests, per_req, out=None):
     return progress
 
 
+def _longest_first(job):
+    """Sessions in the pool's order: a state-holding cell's arcs (the longest), other arcs,
+    then leakage, so that the last to start are the shortest."""
+    m = job.meta
+    if m["kind"] != "arc":
+        return 2
+    return 0 if m["arc"].starts else 1
+
+
 def characterise_many(requests, jobs, workdir):
     """Characterise several (cell, corner) requests on one pool of `jobs` ngspice workers,
     printing each session's end (progress_printer). Returns a list of data dicts in the
     order of the requests."""
     workdir = Path(workdir)
     per_req = [_jobs(r) for r in requests]
-    results = ngspice.run_pool([j for js in per_req for j in js], jobs, workdir,
-                               progress_printer(requests, per_req))
+    results = ngspice.run_pool(sorted([j for js in per_req for j in js], key=_longest_first), jobs,
+                               workdir, progress_printer(requests, per_req))
     return [_assemble(r, js, results) for r, js in zip(requests, per_req)]

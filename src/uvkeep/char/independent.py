@@ -115,6 +115,11 @@ END_MARGIN_S = 10e-12               # energy windows end this far before the nex
 # checked at its held rail (within FINAL_TOL) when the measured edge starts.
 PRE_RAMP_S = 30e-12
 PRE_LEAD_S = 200e-12
+# Their runs' load term: 60 ns per pF per unit of drive. C2_1's output reached its rail
+# within FINAL_TOL at most 2.3 ns after its input ramp, at the largest load of its index
+# (0.06 pF) at ss_100C_1v60 (this bench, 2026-12-17); SETTLE_S and 3.6 ns hold that with a
+# margin, where 150 ns per pF would add 5 ns to each half of both arcs' runs.
+STATE_SETTLE_S_PER_F_X1 = 60e-9 / 1e-12
 # An output must end within this fraction of VDD of its rail: one that ends d*VDD short
 # leaves d*C*VDD^2 of supply energy out of the window, 2d of the C*VDD^2/2 an energy figure
 # carries at large loads; 0.2% keeps that at 0.4%, under the 1% of the values table's
@@ -614,20 +619,30 @@ def copies(p, name, arcs=None):
     [{arc, point, load_f, ramps}] and the half period, long enough for the slowest ramp and
     the largest load of all copies. A copy of a state-holding cell also has its start
     sequence ("start": start_sequence), and each half of its run leaves PRE_LEAD_S per side
-    change before the next measured edge."""
+    change before the next measured edge, and its load term is STATE_SETTLE_S_PER_F_X1.
+    Its energy window is its own ("window_s": its slower ramp, SETTLE_S and its own load
+    term), not the run's slowest point: after a
+    C-element's output has settled its supply current keeps a tail that decays about as
+    1/t (C2_1's schematic netlist: about 20 nA at 2 ns, 2 nA at 10 ns), so that its
+    smallest energies grow by about 1% per decade of window length."""
     h, cp = p["header"], p["cells"][name]
     out = []
     for a in (cp["arcs"] if arcs is None else arcs):
         seq = start_sequence(_cell(name), a) if cp.get("state") else None
         for tin, load in a["points"]:
-            out.append({"arc": a, "point": (tin, load), "load_f": load * h["cap_f"],
-                        "ramp_rise_s": ramp_time_s(h, tin, "rise"),
-                        "ramp_fall_s": ramp_time_s(h, tin, "fall"), "start": seq})
+            k = {"arc": a, "point": (tin, load), "load_f": load * h["cap_f"],
+                 "ramp_rise_s": ramp_time_s(h, tin, "rise"),
+                 "ramp_fall_s": ramp_time_s(h, tin, "fall"), "start": seq}
+            if seq is not None:
+                k["window_s"] = (max(k["ramp_rise_s"], k["ramp_fall_s"]) + SETTLE_S
+                                 + STATE_SETTLE_S_PER_F_X1 * k["load_f"] / max(cp["drive"], 1))
+            out.append(k)
     if not out:
         return out, 0.0
     ramp = max(max(k["ramp_rise_s"], k["ramp_fall_s"]) for k in out)
     load = max(k["load_f"] for k in out)
-    half = ramp + SETTLE_S + SETTLE_S_PER_F_X1 * load / max(cp["drive"], 1)
+    per_f = STATE_SETTLE_S_PER_F_X1 if cp.get("state") else SETTLE_S_PER_F_X1
+    half = ramp + SETTLE_S + per_f * load / max(cp["drive"], 1)
     if cp.get("state"):
         half += PRE_LEAD_S * max(len(k["start"][2]) for k in out)
     return out, half
@@ -835,7 +850,10 @@ def measure_edges(p, name, cs, times, w, leak_w, path="wave.txt"):
         figs = rec["points"].setdefault(tuple(c["point"]), {})
         for edge, t0, t1, ramp in (("rise", t_rise, t_rise_stop, c["ramp_rise_s"]),
                                    ("fall", t_fall, t_end, c["ramp_fall_s"])):
-            before, after = np.interp(t0, t, vout), np.interp(t1 - END_MARGIN_S, t, vout)
+            t_stop = t1 - END_MARGIN_S
+            if c.get("start") is not None:       # the copy's own window (see copies)
+                t_stop = min(t_stop, t0 + c["window_s"])
+            before, after = np.interp(t0, t, vout), np.interp(t_stop, t, vout)
             if c.get("start") is not None:       # the held output, as the edge starts
                 held = a["side"][edge]["held"][a["pin"]]
                 if abs(before - vdd * held) > FINAL_TOL * vdd:
@@ -852,7 +870,7 @@ def measure_edges(p, name, cs, times, w, leak_w, path="wave.txt"):
             rail = vdd if odir > 0 else 0.0
             if abs(after - rail) > FINAL_TOL * vdd:
                 raise CannotRun(f"{name} copy {k} ({key}): output not settled at "
-                                f"{(t1 - END_MARGIN_S) * 1e9:.3f} ns ({after:.4g} V, rail {rail:g} V)")
+                                f"{t_stop * 1e9:.3f} ns ({after:.4g} V, rail {rail:g} V)")
             rec["senses"].add("positive_unate" if oedge == edge else "negative_unate")
             idir = 1 if edge == "rise" else -1
             t_in = crossing(t, vin, h[f"input_threshold_pct_{edge}"] * vdd, t0, t1, idir)
@@ -868,7 +886,6 @@ def measure_edges(p, name, cs, times, w, leak_w, path="wave.txt"):
                 raise CannotRun(f"{name} copy {k} ({key}): the state after the {edge}, "
                                 f"{state}, is not one of the leakage bench's")
             p_leak = leak_w[_state_key(state)]
-            t_stop = t1 - END_MARGIN_S
             e_sup = -vdd * trapezoid(t, isup, t0, t_stop)
             e_int = e_sup - p_leak * (t_stop - t0) - 0.5 * c["load_f"] * vdd ** 2
             figs[f"cell_{oedge}"] = (t_out - t_in) / h["time_s"]

@@ -103,7 +103,8 @@ def measure(names, corners, uv_libs, jobs, workdir):
     nominal point, "effort": {"uvkeep"|"kit": {(input, output): {"cin", "load", figures}}}}}}."""
     from uvkeep.views import liberty
     workdir = Path(workdir)
-    todo = [(n, k) for n in names for k in corners if manifest_cell(n).kit_equivalent]
+    from uvkeep.views.datasheet import compared_kit_cell
+    todo = [(n, k) for n in names for k in corners if compared_kit_cell(manifest_cell(n))]
     if not todo:
         return {}
     gds = kitlib.path("gds")

@@ -179,12 +179,19 @@ def _load_farads(c):
 
 # ---------------------------------------------------------------- verdicts
 
-def logic_verdict(expected, measured, vdd, outputs):
+def logic_verdict(expected, measured, vdd, outputs, vecs=None):
     """Reasons the samples disagree with the model (empty list: they agree).
 
     expected: [{pin: '0'|'1'|...}] per sample; measured: {corner: {meas name: volts}};
-    vdd: {corner: volts} names every corner that must be there."""
+    vdd: {corner: volts} names every corner that must be there; vecs: the input vector of
+    each sample, named in each reason when given (a state-holding cell's, whose output at a
+    sample hangs on the way there as well as on the inputs)."""
     bad = []
+
+    def at(i):
+        if not vecs:
+            return f"sample {i}"
+        return f"sample {i} (" + " ".join(f"{p}={v}" for p, v in vecs[i].items()) + ")"
     for corner, v_dd in vdd.items():
         m = measured.get(corner)
         if m is None:
@@ -198,14 +205,14 @@ def logic_verdict(expected, measured, vdd, outputs):
                     continue
                 want = exp.get(p)
                 if want not in ("0", "1"):
-                    bad.append(f"{corner}: model output {p} at sample {i} is {want!r}, not 0 or 1")
+                    bad.append(f"{corner}: model output {p} at {at(i)} is {want!r}, not 0 or 1")
                     continue
                 v = m[name]
                 got = digitise(v, v_dd)
                 if got != want:
-                    bad.append(f"{corner}: {p} at sample {i} is {v:.3f} V ({got}), model says {want}")
+                    bad.append(f"{corner}: {p} at {at(i)} is {v:.3f} V ({got}), model says {want}")
                 elif rail_deviation(v, got, v_dd) > LEVEL_FRACTION:
-                    bad.append(f"{corner}: {p} at sample {i} is {v:.3f} V, more than "
+                    bad.append(f"{corner}: {p} at {at(i)} is {v:.3f} V, more than "
                                f"{LEVEL_FRACTION:.0%} of VDD from its rail")
     return bad
 
@@ -335,7 +342,8 @@ def run(cell: str, gds: Path | None = None, workdir=None, model=None) -> Postlay
         return res
     if c.kind == "logic":
         res.failures += logic_verdict(expected, res.measured,
-                                      {k: v["voltage_v"] for k, v in cs.items()}, c.outputs)
+                                      {k: v["voltage_v"] for k, v in cs.items()}, c.outputs,
+                                      vecs if c.timing == "state" else None)
     else:
         res.failures += dc_verdict(res.measured, list(cs))
     return res

@@ -659,13 +659,20 @@ def reference(corner, jobs=2, workdir=None, inputs=None):
     """(regenerated Liberty path, the independent bench's figures for that file's plan) of a
     corner. Each is made once per content of its inputs (regenerated_file, and the bench's
     own cache): a second call with the same inputs reuses the first call's files."""
+    import time
     from uvkeep.template import build_dir
     workdir = Path(workdir) if workdir else build_dir("char", "reference")
+    t0 = time.monotonic()
     inputs = inputs or cell_inputs(workdir / "inputs" / corner, corner)
+    t1 = time.monotonic()
     lib_file = regenerated_file(corner, jobs, workdir, inputs)
+    t2 = time.monotonic()
     layouts = {n: Path(i["gds"]) for n, i in inputs.items()}
     print(f"char {corner}: independent bench of the cells", flush=True)
-    return lib_file, independent_figures(lib_file, corner, jobs, workdir, layouts)
+    figs = independent_figures(lib_file, corner, jobs, workdir, layouts)
+    print(f"char {corner}: wall time: extraction {t1 - t0:.1f} s, characterisation {t2 - t1:.1f} s, "
+          f"independent bench {time.monotonic() - t2:.1f} s", flush=True)
+    return lib_file, figs
 
 
 def check(lib_path, corner, regenerated=None, independent=None, jobs=2, workdir=None, inputs=None):
