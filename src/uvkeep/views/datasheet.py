@@ -311,7 +311,7 @@ def text(name, lib_paths, sheet):
     """The datasheet of cell `name` as Markdown. lib_paths: {corner: uvkeep Liberty path of
     the sheet's run}; sheet: what the run measured (Sheet)."""
     c = manifest_cell(name)
-    kname = c.kit_equivalent
+    kname = compared_kit_cell(c)
     nom = values()["liberty"]["nominal_point"]
     ours = {k: figures(liberty.read(p), name, c.drive) for k, p in lib_paths.items()}
     kitlib_f = {k: kit_liberty_figures(k, kname, c.drive) for k in lib_paths} if kname else {}
@@ -334,16 +334,23 @@ def text(name, lib_paths, sheet):
               f"PDK_ROOT, extracted with R and C by uvkeep's own extraction and characterised by "
               f"uvkeep's own characteriser at the same corner and point) and \"{KIT_LIBERTY}\" "
               f"(read from the kit's {kitlib.LIBRARY} Liberty file of the same corner at the same "
-              f"point)." if kname else " The kit has no counterpart of this cell."), "",
-             f"Function: {', '.join(f'{o} = {f}' for o, f in c.function.items()) or c.title}", ""]
+              f"point)." if kname else
+              f" The kit has no C-element; its stand-in {c.kit_equivalent} (its output fed back "
+              f"to one input) is not set beside it on this page yet (listed unmet: "
+              f"view:datasheet:{name})." if c.kit_equivalent else
+              " The kit has no counterpart of this cell."), "",
+             f"Function: {', '.join(f'{o} = {f}' for o, f in c.function.items()) or c.title}"
+             + (f" (the next-state rule: {', '.join(c.function)} on the right is the value the "
+                f"cell holds)" if c.holds_state else ""), ""]
 
     # Size and pins
     lines += ["## Size and pins", "", run, "",
               f"Size: {w:g} x {h:g} um (width x height, the cell's boundary), area "
               f"{first['area_um2']:.4f} um2 (its Liberty file)."]
-    if kname:
-        kw, kh = kitlib.size_um(kname)
-        lines[-1] += f" The kit's {kname}: {kw:g} x {kh:g} um, {kw * kh:.4f} um2 (the kit's LEF)."
+    stand_in = c.kit_equivalent           # its size and devices, also where no figure is set beside
+    if stand_in:
+        kw, kh = kitlib.size_um(stand_in)
+        lines[-1] += f" The kit's {stand_in}: {kw:g} x {kh:g} um, {kw * kh:.4f} um2 (the kit's LEF)."
     head = ["pin", "direction"]
     for k in corners:
         head += [f"capacitance pF, {k}", f"max_capacitance pF, {k}", f"max_transition ns, {k}"]
@@ -373,17 +380,17 @@ def text(name, lib_paths, sheet):
     _, own = own_devices(name)
     lines += ["## Devices", "", run, "",
               f"W and L of each device: uvkeep's from its CDL (src/uvkeep/cdl/{name}.cdl, written "
-              f"as source)" + (f", the kit's from its SPICE netlist ({kitlib.LIBRARY}.spice)." if kname
+              f"as source)" + (f", the kit's from its SPICE netlist ({kitlib.LIBRARY}.spice)." if stand_in
                                else "."), ""]
     devs = [(name, d) for d in own]
-    if kname:
-        devs += [(kname, d) for d in kitlib.spice_subckt(kname)[1]]
+    if stand_in:
+        devs += [(stand_in, d) for d in kitlib.spice_subckt(stand_in)[1]]
     if devs:
         lines += _table(["cell", "device", "model", "W um", "L um", "m"],
                         [[cn, d.name, d.model.replace("sky130_fd_pr__", ""), _plain(d.w_um),
                           _plain(d.l_um), str(d.m)] for cn, d in devs])
     lines += [f"{cn}: no devices." for cn in ([name] if not own else []) +
-              ([kname] if kname and not kitlib.spice_subckt(kname)[1] else [])]
+              ([stand_in] if stand_in and not kitlib.spice_subckt(stand_in)[1] else [])]
     lines += [""]
 
     # At the nominal point
@@ -443,6 +450,8 @@ def text(name, lib_paths, sheet):
         lines += _table(head, rows) + [""]
     else:
         lines += [f"{name} has no logic: no equal-effort figure." if not c.function else
+                  f"The kit's stand-in {c.kit_equivalent} is not set beside {name} yet: no "
+                  f"equal-effort figure." if c.kit_equivalent else
                   f"The kit has no counterpart of {name}: no equal-effort figure.", ""]
 
     # Notes
@@ -484,6 +493,13 @@ def _leakage_notes(name, kname, corners, ours, sheet, kitlib_f):
     return out
 
 
+def compared_kit_cell(c):
+    """The kit cell a sheet sets beside manifest cell `c` on the same bench: its
+    kit_equivalent, but for a cell that holds state: its kit stand-in is a combinational
+    cell with its output fed back to one input, which this page does not compose yet."""
+    return "" if c.holds_state else c.kit_equivalent
+
+
 def kit_files_read(name, corners):
     """Read what a sheet of cell `name` takes from the kit's files (its nearest cell's
     Liberty figures, size and devices; the latch-up rules); CannotRun when one is missing
@@ -493,6 +509,7 @@ def kit_files_read(name, corners):
     if c.kit_equivalent:
         kitlib.size_um(c.kit_equivalent)
         kitlib.spice_subckt(c.kit_equivalent)
+    if compared_kit_cell(c):
         for k in corners:
             kit_liberty_figures(k, c.kit_equivalent, c.drive)
 
