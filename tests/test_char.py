@@ -77,20 +77,31 @@ def _logic_cells(lib):
             if manifest_cell(str(g.args[0]).strip('"')).function]
 
 
-def compared_points(lib, meas, name, kind):
+def compared_points(lib, meas, name, kind, arc=None):
     """{position: (file figure, bench figure)} of one table of a cell's arcs: its four
-    corners ((row, column)) and the nominal point ("nominal", interpolated)."""
+    corners ((row, column)) and the nominal point ("nominal", interpolated), each position
+    keyed by its arc ("A->Y", position) when the cell has more than one; arc: that arc's
+    alone, keyed by position."""
     h = meas.plan["header"]
     cg = lib.get_group("cell", name)
+    arcs_ = meas.plan["cells"][name]["arcs"]
     out = {}
-    for a in meas.plan["cells"][name]["arcs"]:
+    for a in arcs_:
+        key = f"{a['related_pin']}->{a['pin']}"
+        if arc is not None and key != arc:
+            continue
+        tag = (lambda pos: pos) if arc is not None or len(arcs_) == 1 else (lambda pos, key=key: (key, pos))
         i1, i2, vals = independent.file_table(cg, a["pin"], a["related_pin"], kind)
-        figs = meas.cells[name]["arcs"][f"{a['related_pin']}->{a['pin']}"]["points"]
+        figs = meas.cells[name]["arcs"][key]["points"]
         for i, j in independent.table_corners(i1, i2):
-            out[(i, j)] = (float(vals[i][j]), figs[(float(i1[i]), float(i2[j]))][kind])
+            out[tag((i, j))] = (float(vals[i][j]), figs[(float(i1[i]), float(i2[j]))][kind])
         nom = independent.nominal(h, manifest_cell(name))
-        out["nominal"] = (liberty.interpolate(i1, i2, vals, *nom), figs[nom][kind])
+        out[tag("nominal")] = (liberty.interpolate(i1, i2, vals, *nom), figs[nom][kind])
     return out
+
+
+def arc_keys(meas, name):
+    return [f"{a['related_pin']}->{a['pin']}" for a in meas.plan["cells"][name]["arcs"]]
 
 
 # ---------------------------------------------------------------- 5.2: every table type
@@ -108,7 +119,7 @@ def test_table_against_independent_bench(corner_data, kind):
     assert cells, "no logic cell in the Liberty file"
     for name in cells:
         pts = compared_points(lib, meas, name, kind)
-        assert len(pts) == 5, f"{name}: {kind} compared at {sorted(map(str, pts))}"
+        assert len(pts) == 5 * len(arc_keys(meas, name)), f"{name}: {kind} compared at {sorted(map(str, pts))}"
         bad = _table_misses(pts, kind)
         assert not bad, f"{corner} {name}: " + "; ".join(bad)
 
@@ -148,15 +159,20 @@ def test_table_tolerance_edges(corner_data, kind, sign, outside):
 @pytest.mark.parametrize("pair", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
                                   ("rise_power", "fall_power")])
 def test_rise_and_fall_tell_apart(corner_data, pair):
-    """A swapped edge must fall outside the tolerance (here and the gate's) at some compared point."""
+    """A swapped edge must fall outside the tolerance (here and the gate's) at some compared
+    point, on every arc of every cell."""
     corner, lib, meas = corner_data
     h = meas.plan["header"]
+    close = []
     for name in _logic_cells(lib):
-        r, f = (compared_points(lib, meas, name, k) for k in pair)
-        for tol in (_tol, lambda k, v: gate_tol(h, k, v)):
-            margins = [abs(r[p][1] - f[p][1]) - 2 * max(tol(pair[0], r[p][1]), tol(pair[1], f[p][1]))
-                       for p in r]
-            assert max(margins) > 0, f"{corner} {name}: {pair} too close everywhere to catch a swap"
+        for arc in arc_keys(meas, name):
+            r, f = (compared_points(lib, meas, name, k, arc) for k in pair)
+            for label, tol in (("here", _tol), ("the gate's", lambda k, v: gate_tol(h, k, v))):
+                margins = [abs(r[p][1] - f[p][1]) - 2 * max(tol(pair[0], r[p][1]), tol(pair[1], f[p][1]))
+                           for p in r]
+                if max(margins) <= 0:
+                    close.append(f"{name} {arc} (tolerance {label})")
+    assert not close, f"{corner}: {pair[0]} and {pair[1]} too close everywhere to catch a swap: " + ", ".join(close)
 
 
 @pytest.mark.parametrize("kind", list(TOL))
@@ -167,10 +183,12 @@ def test_table_corners_tell_apart(corner_data, kind):
     corner, lib, meas = corner_data
     h = meas.plan["header"]
     for name in _logic_cells(lib):
-        pts = compared_points(lib, meas, name, kind)
-        corners = [p for p in pts if p != "nominal"]
-        lo, hi = pts[corners[0]][1], pts[corners[-1]][1]
-        assert abs(hi - lo) > 2 * max(gate_tol(h, kind, lo), gate_tol(h, kind, hi)), (corner, kind, lo, hi)
+        for arc in arc_keys(meas, name):
+            pts = compared_points(lib, meas, name, kind, arc)
+            corners = [p for p in pts if p != "nominal"]
+            lo, hi = pts[corners[0]][1], pts[corners[-1]][1]
+            assert abs(hi - lo) > 2 * max(gate_tol(h, kind, lo), gate_tol(h, kind, hi)), \
+                (corner, name, arc, kind, lo, hi)
 
 
 def test_timing_sense_matches_waveforms(corner_data):
