@@ -17,7 +17,7 @@ import re
 import pytest
 
 from bench_figures import figures_of
-from uvkeep.cells import cell as manifest_cell
+from uvkeep.cells import cell as manifest_cell, logic
 from uvkeep.char import independent
 from uvkeep.signoff import sta
 from uvkeep.template import values
@@ -175,14 +175,18 @@ def assert_cannot_run(r, *words):
 
 # ---------------------------------------------------------------- the committed files
 
+# Every table type at five points (four corners and the nominal point), three capacitances
+# of pin A, two leakage states and cell_leakage_power of INV_2; the same tables of C2_1's two
+# arcs, three capacitances of each of its two inputs, its six stable states' leakage and
+# their mean; the cell_leakage_power of TAP_1 and FILL_1.
+RESIMULATED = (6 * 5 + 3 + 2 + 1) + (2 * 6 * 5 + 2 * 3 + 6 + 1) + 2
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_passes(refs, corner):
     r = liberty.check(refs[corner][0], corner, regenerated=refs[corner][1], independent=refs[corner][2])
     assert r.ok, r.summary()
-    # Every table type at five points (four corners and the nominal point), three
-    # capacitances of pin A, two leakage states and cell_leakage_power of INV_2, and the
-    # cell_leakage_power of TAP_1 and FILL_1.
-    assert r.compared > 100 and r.resimulated == 6 * 5 + 3 + 2 + 1 + 2, r.summary()
+    assert r.compared > 100 and r.resimulated == RESIMULATED, r.summary()
     assert set(r.worst_by_kind) == set(independent.TABLE_KINDS) | {
         "rise_capacitance", "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power"}
 
@@ -195,7 +199,7 @@ def test_check_liberty_command_reuses_the_benches(refs, corner):
     r = run_cli(["check-liberty", refs[corner][0], "--corner", corner])
     assert r.returncode == 0, r.stdout + r.stderr
     assert f"Liberty check {corner}: PASS;" in r.stdout
-    assert f"{6 * 5 + 3 + 2 + 1 + 2} against the independent bench" in r.stdout, r.stdout
+    assert f"{RESIMULATED} against the independent bench" in r.stdout, r.stdout
 
 
 def test_both_corners_pass_together(refs):
@@ -464,7 +468,7 @@ def test_bench_measures_at_the_headers_thresholds(refs, tmp_path):
     reg = write_copy(tmp_path, "forty_reg.lib", edit(refs[c][1].read_text()))
     r = liberty.check(com, c, regenerated=reg, jobs=JOBS)
     assert r.exit_code == 1, r.summary()
-    delay = re.compile(rf"^{CELL} A->Y cell_(rise|fall)(\[\d\]\[\d\]| at the nominal point \([^)]*\)): "
+    delay = re.compile(r"^(?:INV_2 A|C2_1 [AB])->Y cell_(rise|fall)(\[\d\]\[\d\]| at the nominal point \([^)]*\)): "
                        r"\S+ ns vs re-simulated \S+ ns \(([-+][\d.]+)%, ([-+][\d.]+) ps\)$")
     assert r.failures and all(delay.match(f) for f in r.failures), r.failures
     # A rising output passes 40% before 50%, a falling one after: the file's rise delays
@@ -472,7 +476,8 @@ def test_bench_measures_at_the_headers_thresholds(refs, tmp_path):
     for f in r.failures:
         m = delay.match(f)
         assert (float(m.group(3)) > 0) == (m.group(1) == "rise"), f
-    assert any("cell_rise[5][5]" in f for f in r.failures) and any("cell_fall[5][5]" in f for f in r.failures)
+    assert any(f.startswith(f"{CELL} A->Y cell_rise[5][5]") for f in r.failures)
+    assert any(f.startswith(f"{CELL} A->Y cell_fall[5][5]") for f in r.failures)
     control_passes(refs, tmp_path, c)
 
 
@@ -1051,7 +1056,8 @@ def test_area_without_boundary_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- verdict terms on small files
-# Liberty files of one INV_2 arc (2 x 2 tables) written here, and independent figures made
+# Liberty files of one INV_2 arc (2 x 2 tables) and of C2_1 (every logic cell of the manifest
+# is in a file that passes) written here, and independent figures made
 # up here (read back from a small file, bench_figures): each term of check() and
 # check_corners() alone, without a characterisation run.
 
@@ -1074,6 +1080,40 @@ SMALL_HEADER = """  time_unit : "1ns";
 """
 
 
+def _small_c2():
+    """C2_1 in a small file, after INV_2 (the tests' edits act on the first match, INV_2's):
+    two positive-unate arcs of 2 x 2 tables on drive 1's nominal load, six stable states."""
+    def tab(kind, v):
+        rows = ", ".join(f'"{", ".join(repr(x) for x in r)}"' for r in v)
+        return (f'        {kind} ("c") {{\n          index_1 ("0.01, 0.1");\n'
+                f'          index_2 ("0.0005, 0.005");\n          values ({rows});\n        }}\n')
+    out = ['  cell ("C2_1") {', "    area : 13.1;", "    cell_leakage_power : 0.35;"]
+    for k, st in enumerate(logic.states(manifest_cell("C2_1"))):
+        out += ["    leakage_power () {", f"      value : {0.1 * (k + 1)!r};",
+                f'      when : "{logic.when(manifest_cell("C2_1"), st)}";', "    }"]
+    for p in ("A", "B"):
+        out += [f'    pin ("{p}") {{', "      direction : input;", "      capacitance : 0.005;",
+                "      rise_capacitance : 0.0051;", "      fall_capacitance : 0.0049;",
+                "      max_transition : 1.5;", "    }"]
+    out += ['    pin ("Y") {', "      direction : output;", '      internal_node : "Y";',
+            "      max_capacitance : 0.005;", "      max_transition : 1.5;"]
+    text = "\n".join(out) + "\n"
+    for k, p in enumerate(("A", "B")):
+        d = 0.01 * k
+        text += (f'      timing () {{\n        related_pin : "{p}";\n        timing_sense : positive_unate;\n'
+                 + tab("cell_rise", [[0.14 + d, 0.17 + d], [0.16 + d, 0.2 + d]])
+                 + tab("cell_fall", [[0.15 + d, 0.18 + d], [0.17 + d, 0.21 + d]])
+                 + tab("rise_transition", [[0.04, 0.07], [0.05, 0.09]])
+                 + tab("fall_transition", [[0.045, 0.075], [0.055, 0.095]])
+                 + f'      }}\n      internal_power () {{\n        related_pin : "{p}";\n'
+                 + tab("rise_power", [[0.015, 0.02], [0.016, 0.022]])
+                 + tab("fall_power", [[0.028, 0.024], [0.03, 0.026]]) + "      }\n")
+    return text + "    }\n  }\n"
+
+
+SMALL_C2 = _small_c2()
+
+
 def small_lib(corner, rise=SMALL_RISE, fall=SMALL_FALL, extra_pin="", drop=""):
     def tab(kind, v):
         rows = ", ".join(f'"{", ".join(repr(x) for x in r)}"' for r in v)
@@ -1094,7 +1134,7 @@ def small_lib(corner, rise=SMALL_RISE, fall=SMALL_FALL, extra_pin="", drop=""):
             + tab("rise_transition", scaled(SMALL_RISE, 1.5)) + tab("fall_transition", scaled(SMALL_FALL, 1.2)) +
             '      }\n      internal_power () {\n        related_pin : "A";\n'
             + tab("rise_power", scaled(SMALL_RISE, 0.5)) + tab("fall_power", scaled(SMALL_FALL, -0.4)) +
-            '      }\n    }\n  }\n}\n')
+            '      }\n    }\n  }\n' + SMALL_C2 + '}\n')
     return text.replace(drop, "") if drop else text
 
 
@@ -1117,7 +1157,7 @@ def test_small_files_pass(tmp_path, corner):
     leakage states and their mean."""
     r = small_check(tmp_path, corner, small_lib(corner))
     assert r.ok, r.summary()
-    assert r.compared > 0 and r.resimulated == 6 * 5 + 3 + 2 + 1
+    assert r.compared > 0 and r.resimulated == (6 * 5 + 3 + 2 + 1) + (2 * 6 * 5 + 2 * 3 + 6 + 1)
 
 
 @pytest.mark.parametrize("bad", [0, 1])
@@ -1194,7 +1234,7 @@ STRUCTURE = {     # (edit of the small file, words of the failure, (edited file'
     "group_added": (lambda c, good: small_lib(c, extra_pin='    pin ("B") {\n      direction : input;\n    }\n'),
                     'library / cell/"INV_2" / pin/"B": {a} group(s) vs regenerated {b}', ("1", "0"),
                     "INV_2 pin B: not a pin of the cell manifest"),
-    "word_changed": (lambda c, good: good.replace("direction : input", "direction : inout"),
+    "word_changed": (lambda c, good: good.replace("direction : input", "direction : inout", 1),
                      'library / cell/"INV_2" / pin/"A" / direction: {a} vs regenerated {b}', ("inout", "input"),
                      None),
 }
