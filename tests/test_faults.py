@@ -198,6 +198,55 @@ def test_liberty_delay_halved(tmp_path):
     _passes(run_cli(["check-liberty", good, "--corner", "tt_025C_1v80"]))
 
 
+def test_liberty_delay_halved_c2(tmp_path):
+    """One C2_1 delay of the committed typical Liberty file halved in a copy (A->Y cell_rise
+    at 0.04 ns and 0.004 pF, beside the nominal point): the Liberty check names that entry
+    with both values against the regenerated file, and the nominal point it moves against
+    the independent bench; nothing else fails; the undamaged file passes."""
+    rel = ("library", "lib", "uvkeep__tt_025C_1v80.lib")
+    bad = patched_tree(tmp_path / "bad", "liberty_c2_delay_halved").joinpath(*rel)
+    r = run_cli(["check-liberty", bad, "--corner", "tt_025C_1v80"])
+    _fails(r)
+    fails = [l for l in r.stdout.splitlines() if l.startswith("  FAIL ")]
+    _, _, vals = liberty.table(liberty.read(committed(*rel[1:])), "C2_1", "Y", "A", "cell_rise")
+    v = float(vals[1][2])
+    n = values()["liberty"]["nominal_point"]
+    x1, x2 = n["input_transition_ns"], n["output_load_pf_per_drive"] * manifest_cell("C2_1").drive
+    nominal = liberty.interpolate(*liberty.table(liberty.read(bad), "C2_1", "Y", "A", "cell_rise"), x1, x2)
+    assert len(fails) == 2, r.stdout
+    assert ('cell/"C2_1" / pin/"Y" / timing//related_pin="A" / cell_rise' in fails[0]
+            and f"values[8]: {v / 2:.6g} vs regenerated {v:.6g} (" in fails[0]), fails
+    assert (f"C2_1 A->Y cell_rise at the nominal point ({x1:g} ns, {x2:g} pF): {nominal:.6g} ns vs "
+            "re-simulated " in fails[1]), fails
+    good = copied_tree(tmp_path / "good").joinpath(*rel)
+    _passes(run_cli(["check-liberty", good, "--corner", "tt_025C_1v80"]))
+
+
+def test_verilog_c2_combinational(tmp_path):
+    """C2_1's Verilog model made combinational (Y = A & B, no state): the post-extraction
+    check fails at both corners on exactly the samples where the cell holds Y high with A
+    and B unequal, naming each with its inputs; the undamaged model passes."""
+    from uvkeep.cells import logic
+    from uvkeep.signoff import postlayout
+    r = run_cli(["postlayout", "C2_1"], tree=patched_tree(tmp_path / "bad", "verilog_c2_combinational"))
+    _fails(r, "post-layout C2_1: FAIL")
+    c = manifest_cell("C2_1")
+    vecs = postlayout.patterns(c)
+    held, y = [], 0
+    for i, v in enumerate(vecs):
+        y = logic.settle(c, v, {"Y": y})["Y"]
+        if y == 1 and v["A"] != v["B"]:
+            held.append(i)
+    assert len(held) >= 2 and {(vecs[i]["A"], vecs[i]["B"]) for i in held} == {(0, 1), (1, 0)}
+    want = [f"{corner}: Y at sample {i} (A={vecs[i]['A']} B={vecs[i]['B']}) is " for corner in
+            ("tt_025C_1v80", "ss_100C_1v60") for i in held]
+    got = [l.strip() for l in r.stdout.splitlines() if " at sample " in l]
+    assert len(got) == len(want), r.stdout
+    for w, g in zip(want, got):
+        assert g.startswith(w) and g.endswith("(1), model says 0"), (w, g)
+    _passes(run_cli(["postlayout", "C2_1"], tree=copied_tree(tmp_path / "good")))
+
+
 def test_lef_pin_moved(tmp_path):
     """INV_2's pin A written one pin pitch (0.46 um) to the right, off its li1 shape (onto
     Y's): check-lef names the pin, its rectangle and the area off the layout's shape, for

@@ -134,7 +134,7 @@ def _regenerate_and_check(tree):
     return _check(tree.joinpath(*REL), tree=tree)
 
 
-DELAY = re.compile(rf"^{CELL} A->Y cell_(rise|fall)(\[\d\]\[\d\]| at the nominal point \([^)]*\)): "
+DELAY = re.compile(r"^(?:INV_2 A|C2_1 [AB])->Y cell_(rise|fall)(\[\d\]\[\d\]| at the nominal point \([^)]*\)): "
                    r"\S+ ns vs re-simulated \S+ ns \(([-+][\d.]+)%, ([-+][\d.]+) ps\)$")
 
 
@@ -143,8 +143,9 @@ def test_characteriser_output_threshold_moved(tmp_path):
     the file it regenerates agrees with itself (no failure against the regenerated file),
     and the bench, measuring at the header's 50%, fails the delays where a tenth of an
     output edge exceeds the time tables' limit: a rising output passes 40% before 50%
-    (the file's cell_rise the shorter), a falling one after (cell_fall the longer).
-    Transitions, energies, capacitances and leakage do not move. The undamaged source,
+    (the file's cell_rise the shorter), a falling one after (cell_fall the longer), on
+    INV_2's arc and C2_1's (the same deck line measures both). Transitions, energies,
+    capacitances and leakage do not move. The undamaged source,
     regenerated and checked the same way, passes."""
     fails = _failures(_regenerate_and_check(patched_tree(tmp_path / "bad", "char_output_threshold_40")))
     assert not [f for f in fails if "vs regenerated" in f], fails
@@ -155,3 +156,46 @@ def test_characteriser_output_threshold_moved(tmp_path):
     assert any(f.startswith(f"{CELL} A->Y cell_rise[5][5]: ") for f in fails), fails
     assert any(f.startswith(f"{CELL} A->Y cell_fall[5][5]: ") for f in fails), fails
     _passes(_regenerate_and_check(copied_tree(tmp_path / "good")))
+
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+SWAP = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+        "fall_transition": "rise_transition", "rise_power": "fall_power", "fall_power": "rise_power"}
+
+
+def test_c2_arc_rise_and_fall_swapped(tmp_path):
+    """C2_1's A->Y rise and fall tables exchanged in a copy of the typical file: against the
+    regenerated file every entry that moved is named in the A->Y timing and internal_power
+    groups; against the independent bench the energies fail at every compared point (the
+    four corners and the nominal point, both edges), and every bench failure is of A->Y, each
+    figure being the other edge's. B->Y and INV_2 pass. The undamaged copy passes."""
+    bad = patched_tree(tmp_path / "bad", "liberty_c2_arc_swapped").joinpath(*REL)
+    fails = _failures(_check(bad))
+    good_lib = liberty.read(committed(*REL[1:]))
+    bench = _bench().cells["C2_1"]["arcs"]["A->Y"]["points"]
+    regen = [f for f in fails if "vs regenerated" in f]
+    resim = [f for f in fails if "vs re-simulated" in f]
+    assert len(regen) + len(resim) == len(fails), fails
+    assert regen and all(f.startswith('library / cell/"C2_1" / pin/"Y" / timing//related_pin="A" / ') or
+                         f.startswith('library / cell/"C2_1" / pin/"Y" / internal_power//related_pin="A" / ')
+                         for f in regen), regen
+    moved = 0
+    for kind in KINDS:
+        _, _, v = liberty.table(good_lib, "C2_1", "Y", "A", kind)
+        _, _, w = liberty.table(good_lib, "C2_1", "Y", "A", SWAP[kind])
+        moved += sum(1 for r, q in zip(v, w) for a, b in zip(r, q)
+                     if abs(float(a) - float(b)) > max(0.01 * abs(float(a)), 0.0005 if "power" not in kind else 0))
+    assert len(regen) == moved, (len(regen), moved)
+    i1, i2, _ = liberty.table(good_lib, "C2_1", "Y", "A", "cell_rise")
+    last1, last2 = len(i1) - 1, len(i2) - 1
+    x1, x2 = values()["liberty"]["nominal_point"]["input_transition_ns"], \
+        values()["liberty"]["nominal_point"]["output_load_pf_per_drive"] * manifest_cell("C2_1").drive
+    places = [(f"[{i}][{j}]", (float(i1[i]), float(i2[j]))) for i in (0, last1) for j in (0, last2)]
+    places.append((f" at the nominal point ({x1:g} ns, {x2:g} pF)", (x1, x2)))
+    for kind in ("rise_power", "fall_power"):
+        for where, point in places:
+            got = liberty.interpolate(*liberty.table(good_lib, "C2_1", "Y", "A", SWAP[kind]), *point)
+            words = f"C2_1 A->Y {kind}{where}: {got:.6g} pJ vs re-simulated {bench[point][kind]:.6g} pJ ("
+            assert sum(f.startswith(words) for f in resim) == 1, (words, resim)
+    assert all(f.startswith("C2_1 A->Y ") for f in resim), resim
+    _passes(_check(copied_tree(tmp_path / "good").joinpath(*REL)))

@@ -1,6 +1,7 @@
-"""The rise/fall report (values table static_cells: reported, not gated): the committed
-report is the one the committed Liberty files give, its figures agree with the independent
-bench at the nominal point, and arcs outside the target are named on either side."""
+"""The rise/fall report (values table static_cells and c_element: reported, not gated): the
+committed report is the one the committed Liberty files give, its figures (static cells'
+and C-elements') agree with the independent bench at the nominal point, and arcs outside
+the target are named on either side (tests/test_state.py: the C-element rows and band)."""
 
 import pytest
 
@@ -33,8 +34,8 @@ def test_report_against_independent_bench(corner):
     meas = liberty.independent_figures(path, corner)
     cons = values()["consistency"]
     n = values()["liberty"]["nominal_point"]
-    rows = report.ratios(path)
-    assert rows
+    rows = report.ratios(path) + report.ratios(path, report.C_ELEMENT)
+    assert {r[0] for r in rows} >= {"INV_2", "C2_1"}
     for cell, rel, pin, rise, fall, ratio in rows:
         point = (n["input_transition_ns"], n["output_load_pf_per_drive"] * manifest_cell(cell).drive)
         nom = next(v for p, v in meas.cells[cell]["arcs"][f"{rel}->{pin}"]["points"].items()

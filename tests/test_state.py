@@ -676,3 +676,17 @@ def test_c_element_band_names_each_side(monkeypatch):
     rows["tt"][0] = ("C2_1", "A", "Y", 1, 1, 0.85)
     rows["ss"][1] = ("C2_1", "B", "Y", 1, 1, 1.15)
     assert report.c_element_misses({"tt": "tt", "ss": "ss"}) == []
+
+
+def test_a_when_naming_no_pin_of_the_cell_cannot_run(tmp_path):
+    """A `when` of C2_1 naming a pin it does not have: the gate cannot run, naming the
+    `when`; the same file with the `when` as written passes against the same figures."""
+    from bench_figures import figures_of
+    path = liberty.lib_path(TT)
+    ind = figures_of(path, TT)
+    ok = liberty.check(path, TT, regenerated=path, independent=ind)
+    assert ok.ok, ok.summary()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(path.read_text().replace('when : "A&!B&Y";', 'when : "A&!B&Z";'))
+    r = liberty.check(bad, TT, regenerated=bad, independent=ind)
+    assert r.exit_code == 2 and "when 'A&!B&Z' is not a function of the cell's inputs" in r.cannot_run, r.summary()

@@ -136,7 +136,7 @@ FAULTS = {
     "an inner node cut": {"unmet": "fault:dor8cf-inner-node-cut"},
     "MUTEX2_1: the filter's only contact removed": {"unmet": "fault:mutex-filter-contact-removed"},
     "a LEF pin moved off its shape": {"tests": ["test_lef_pin_moved"]},
-    "a Liberty delay halved": {"tests": ["test_liberty_delay_halved"]},
+    "a Liberty delay halved": {"tests": ["test_liberty_delay_halved", "test_liberty_delay_halved_c2"]},
     "one device's W or L just past the LVS tolerance": {
         "tests": ["test_lvs_alone_catches[lvs_width_past_tolerance]",
                   "test_lvs_alone_catches[lvs_width_below_tolerance]",
@@ -1122,3 +1122,48 @@ def test_ci_pattern_needs_a_passed_test(hook_tree):
     r, _ = run_hook_tree(hook_tree, "tests/test_made_up.py::test_right_words")
     assert r.returncode == 0
     assert not any(ci_passed_line().search(l) for l in r.stdout.splitlines()), r.stdout
+
+
+# --- the C-element ratio figure (section 5.6): listed exactly while an arc lies outside the band ---
+
+def c_element_ratio_problems(rows, misses, built_c_elements):
+    """What keeps the unmet list from following the rise/fall report: a C-element with an arc
+    outside the band at some corner (misses: report.c_element_misses) but no row
+    figure:c-element-ratio:<cell>, or a built C-element with such a row and every arc inside."""
+    ids = {r.id for r in rows}
+    out = []
+    for cell in built_c_elements:
+        outside = [m for m in misses if m[1] == cell]
+        row = f"figure:c-element-ratio:{cell}"
+        if outside and row not in ids:
+            out.append(f"{cell}: arcs outside the band ({', '.join(f'{c} {a}->{p} {r:.3f}' for c, _, a, p, r in outside)}) "
+                       f"but no row {row}")
+        if not outside and row in ids:
+            out.append(f"{cell}: every arc inside the band at every corner, yet {row} is listed")
+    return out
+
+
+def _c_elements():
+    return [n for n, c in CELLS.items() if c.family == "c_element"]
+
+
+def test_c_element_ratio_row_follows_the_report():
+    from uvkeep.build import phase1_corners
+    from uvkeep.template import LIBRARY_DIR
+    from uvkeep.views import report
+    assert _c_elements() == ["C2_1"]
+    libs = {c: LIBRARY_DIR / "lib" / f"uvkeep__{c}.lib" for c in phase1_corners()}
+    assert c_element_ratio_problems(unmet.rows(), report.c_element_misses(libs), _c_elements()) == []
+
+
+def test_c_element_ratio_check_sees_either_mismatch():
+    rs = unmet.rows()
+    listed = rs + [unmet.Row("figure:c-element-ratio:C2_1", "phase1", "figure", "w",
+                             "uvkeep library specification, section 5.6", "r")]
+    outside = [("ss_100C_1v60", "C2_1", "B", "Y", 1.151)]
+    assert c_element_ratio_problems(listed, outside, ["C2_1"]) == []
+    assert c_element_ratio_problems(rs, [], ["C2_1"]) == []
+    probs = c_element_ratio_problems(rs, outside, ["C2_1"])
+    assert probs == ["C2_1: arcs outside the band (ss_100C_1v60 B->Y 1.151) but no row figure:c-element-ratio:C2_1"]
+    probs = c_element_ratio_problems(listed, [], ["C2_1"])
+    assert probs == ["C2_1: every arc inside the band at every corner, yet figure:c-element-ratio:C2_1 is listed"]

@@ -1,7 +1,9 @@
 """Rewrite the fault patches whose context moves with the product: the DRC spacing patches
-(their line of inv_2.py) and the Liberty patches (a halved delay, a halved rise_power table,
-a doubled pin capacitance, swapped leakage states: figures of the committed Liberty file,
-which change whenever the layout is re-characterised). Run it after such a change:
+(their line of inv_2.py), the Liberty patches (a halved delay, a halved rise_power table,
+a doubled pin capacitance, swapped leakage states; C2_1's halved delay and its A->Y arc with
+rise and fall swapped: figures of the committed Liberty file, which change whenever the
+layout is re-characterised) and C2_1's Verilog model made combinational (the committed
+Verilog file carries the Liberty delays). Run it after such a change:
 
     .venv/bin/python tests/cases/faults/remake.py
 
@@ -112,6 +114,76 @@ def liberty_leakage_states_swapped():
     _write("liberty_leakage_states_swapped", TYPICAL, old, new)
 
 
+def _group_span(text, start, cell, pin, parent, related):
+    """(start, end) of the `parent` group (timing or internal_power) of related pin `related`
+    on pin `pin` of a cell."""
+    a, b = _cell_span(text, cell)
+    pos = text.index(f'    pin ("{pin}") {{', a, b)
+    while True:
+        g = text.index(f"      {parent} () {{", pos, b)
+        end = text.index("\n      }\n", g) + len("\n      }\n")
+        if f'related_pin : "{related}";' in text[g:end]:
+            return g, end
+        pos = end
+
+
+def _values_span(text, a, b, kind):
+    m = re.compile(kind + r' \("[^"]*"\) \{\s*index_1[^;]*;\s*index_2[^;]*;\s*values \(').search(text, a, b)
+    if not m:
+        sys.exit(f"no {kind} table in {a}..{b}")
+    return m.end(), text.index(");", m.end())
+
+
+def c2_delay_halved():
+    """C2_1 A->Y cell_rise, row 1 (input transition 0.04 ns), column 2 (load 0.004 pF), halved:
+    the entry beside the nominal point (0.04 ns, 0.005 pF), which it moves."""
+    old = (REPO / TYPICAL).read_text()
+    a, b = _group_span(old, 0, "C2_1", "Y", "timing", "A")
+    v0, v1 = _values_span(old, a, b, "cell_rise")
+    quoted = list(re.finditer(r'"([^"]*)"', old[v0:v1]))
+    vals = [x.strip() for x in quoted[1].group(1).split(",")]
+    vals[2] = f"{float(vals[2]) / 2:.10g}"
+    s, e = v0 + quoted[1].start(), v0 + quoted[1].end()
+    _write("liberty_c2_delay_halved", TYPICAL, old, old[:s] + '"' + ", ".join(vals) + '"' + old[e:])
+
+
+def c2_arc_swapped():
+    """C2_1 A->Y: the values of cell_rise and cell_fall, rise_transition and fall_transition,
+    rise_power and fall_power exchanged (each table keeps its name and index)."""
+    new = (REPO / TYPICAL).read_text()
+    for parent, pair in (("timing", ("cell_rise", "cell_fall")), ("timing", ("rise_transition", "fall_transition")),
+                         ("internal_power", ("rise_power", "fall_power"))):
+        a, b = _group_span(new, 0, "C2_1", "Y", parent, "A")
+        (r0, r1), (f0, f1) = (_values_span(new, a, b, k) for k in pair)
+        rv, fv = new[r0:r1], new[f0:f1]
+        if r0 < f0:
+            new = new[:r0] + fv + new[r1:f0] + rv + new[f1:]
+        else:
+            new = new[:f0] + rv + new[f1:r0] + fv + new[r1:]
+    _write("liberty_c2_arc_swapped", TYPICAL, (REPO / TYPICAL).read_text(), new)
+
+
+VERILOG = "library/verilog/uvkeep.v"
+
+
+def verilog_c2_combinational():
+    """C2_1's model made combinational: Y = A & B, no UDP, no state."""
+    old = (REPO / VERILOG).read_text()
+    a = old.index("module C2_1 (")
+    b = old.index("endmodule", a)
+    body = old[a:b]
+    cuts = ["  wire Y_state;\n", "  uvkeep_C2_1_Y state_Y (Y_state, A, B);\n"]
+    for c in cuts:
+        if body.count(c) != 1:
+            sys.exit(f"verilog_c2_combinational: {c.strip()!r} is not in C2_1's module once")
+        body = body.replace(c, "")
+    for was, now in (("? Y_state : 1'bx;", "? (A & B) : 1'bx;"), ("assign Y = Y_state;", "assign Y = A & B;")):
+        if body.count(was) != 1:
+            sys.exit(f"verilog_c2_combinational: {was!r} is not in C2_1's module once")
+        body = body.replace(was, now)
+    _write("verilog_c2_combinational", VERILOG, old, old[:a] + body + old[b:])
+
+
 if __name__ == "__main__":
     drc_pad("drc_spacing_cut", 440)
     drc_pad("drc_spacing_at_rule", 435)
@@ -119,3 +191,6 @@ if __name__ == "__main__":
     liberty_rise_power_halved()
     liberty_pin_capacitance_doubled()
     liberty_leakage_states_swapped()
+    c2_delay_halved()
+    c2_arc_swapped()
+    verilog_c2_combinational()

@@ -69,7 +69,10 @@ regenerated from source, under `build/library/`, and the tests compare the two):
 - `library/verilog`: the Verilog models, with `specify` delays read from the typical Liberty
   file;
 - `library/reports`: short reports (`rise_fall.txt`: rise and fall delay of each static
-  cell's arcs at the nominal point, against the sizing target);
+  cell's arcs at the nominal point, against the sizing target; then every C-element arc at
+  both corners against the values table's c_element band, each arc outside it printed: a
+  C-element with such an arc keeps its row `figure:c-element-ratio:CELL` on the unmet list,
+  and the build never fails on it);
 - `library/datasheets`: a one-page datasheet per cell (`CELL.md`, with the layout picture
   `CELL.svg`: drawn layers, pin names, a layer legend and a scale bar): function; width by
   height; pins with the outputs' max_capacitance and max_transition; the DRC and LVS
@@ -148,6 +151,34 @@ a `mult` other than 1) and any complaint of netgen while reading a netlist stop 
 (exit 2), quoting the card or netgen's complaint and the line it names, never a verdict.
 The well labels joined by name get an exception only in uvkeep's own logic and fill cells
 (the tap cells of a row tie them).
+
+## Cells that hold state
+
+A manifest row (`src/uvkeep/cells/__init__.py`) says how its function is read: `timing`
+"combinational" (each output a function of the inputs) or "state", where the function is a
+next-state rule naming the output itself for the value the cell holds. C2_1, the Muller
+C-element, is `Y = (A&B)|(Y&(A|B))`. `uvkeep.cells.logic` is the one reading of it that the
+characteriser, the Liberty and Verilog writers and the post-extraction check share: the
+stable states (six for C2_1), their Liberty `when` strings, the one start of each arc and
+input edge, the way into a start, and a walk through every single-input change.
+
+- Characterisation: arcs A->Y and B->Y, positive unate; Y rises from A rising while B is
+  high, falls from A falling while B is low (and the same for B). Each session first drives
+  the cell into its start state (the inputs start where they decide the held output, then
+  change one at a time) and measures the output just before the measured edge; a bench not
+  in its start state cannot run, naming the session, the point and the state. Leakage is
+  read for every stable state, one copy of the cell per state in one `op`, each output
+  started at its held value by a `.nodeset` and checked at the operating point.
+- Liberty: explicit timing arcs (OpenSTA times the cell by them) and a statetable that
+  OpenSTA reads without a word; `tests/test_state.py` has OpenSTA time a path through C2_1
+  with the table's own delay for each arc and edge.
+- Verilog: a sequential UDP per output, written from the rule over 0, 1 and x, with the
+  `specify` delays read from the Liberty file.
+- Post-extraction check: the walk through every change between the stable states, so both
+  hold states (A and B unequal) are sampled after each output edge, at both corners.
+- The independent bench reads the rule its own way (stable states, one start per edge),
+  drives each copy into each start its own way and checks it there, and runs one transient
+  per arc.
 
 ## Repository layout
 
