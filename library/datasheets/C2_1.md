@@ -10,7 +10,7 @@ Function: Y = (A&B)|(Y&(A|B)) (the next-state rule: Y on the right is the value 
 
 Run: `uvkeep build --commit-views` (the command `make views` runs) on 2026-12-17.
 
-Size: 3.22 x 4.08 um (width x height, the cell's boundary), area 13.1376 um2 (its Liberty file).
+Size: 3.22 x 4.08 um (width x height, the cell's boundary), area 13.1376 um2 (its Liberty file). The kit's sky130_fd_sc_hd__maj3_1: 3.68 x 2.72 um, 10.0096 um2 (the kit's LEF).
 
 Pins, from uvkeep's Liberty files (max_capacitance and max_transition of the output pins are the limits STA holds them to):
 
@@ -45,7 +45,7 @@ Taps: C2_1 holds no well or substrate tap; the library puts them in TAP_1. The k
 
 Run: `uvkeep build --commit-views` (the command `make views` runs) on 2026-12-17.
 
-W and L of each device: uvkeep's from its CDL (src/uvkeep/cdl/C2_1.cdl, written as source).
+W and L of each device: uvkeep's from its CDL (src/uvkeep/cdl/C2_1.cdl, written as source), the kit's from its SPICE netlist (sky130_fd_sc_hd.spice).
 
 | cell | device | model | W um | L um | m |
 |---|---|---|---|---|---|
@@ -61,6 +61,20 @@ W and L of each device: uvkeep's from its CDL (src/uvkeep/cdl/C2_1.cdl, written 
 | C2_1 | XMP3 | pfet_01v8 | 1.2 | 0.15 | 1 |
 | C2_1 | XMP4 | pfet_01v8 | 1.2 | 0.15 | 1 |
 | C2_1 | XMP5 | pfet_01v8 | 1.2 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X0 | pfet_01v8_hvt | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X1 | nfet_01v8 | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X2 | nfet_01v8 | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X3 | nfet_01v8 | 0.65 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X4 | nfet_01v8 | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X5 | nfet_01v8 | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X6 | pfet_01v8_hvt | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X7 | pfet_01v8_hvt | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X8 | pfet_01v8_hvt | 1 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X9 | nfet_01v8 | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X10 | nfet_01v8 | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X11 | pfet_01v8_hvt | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X12 | pfet_01v8_hvt | 0.42 | 0.15 | 1 |
+| sky130_fd_sc_hd__maj3_1 | X13 | pfet_01v8_hvt | 0.42 | 0.15 | 1 |
 
 ## At the nominal point
 
