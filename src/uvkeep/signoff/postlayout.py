@@ -41,7 +41,13 @@ def corners():
 def patterns(c):
     """Input vectors, one per step: a Gray-code walk over every input combination, up and
     back down, starting from all inputs low. A cell with a CLK input is driven as domino
-    logic: each data vector is set with CLK low (precharge), then CLK rises (evaluate)."""
+    logic: each data vector is set with CLK low (precharge), then CLK rises (evaluate). A
+    cell that holds state (manifest timing "state") is driven by uvkeep.cells.logic.walk:
+    every single-input change between its stable states, so every state is sampled, each
+    hold state among them (C2_1: A and B unequal after Y rose, and after Y fell)."""
+    if c.timing == "state":
+        from uvkeep.cells import logic
+        return logic.walk(c)
     data = [p for p in c.inputs if p != "CLK"]
     n = len(data)
     gray = [i ^ (i >> 1) for i in range(2 ** n)]
@@ -173,12 +179,19 @@ def _load_farads(c):
 
 # ---------------------------------------------------------------- verdicts
 
-def logic_verdict(expected, measured, vdd, outputs):
+def logic_verdict(expected, measured, vdd, outputs, vecs=None):
     """Reasons the samples disagree with the model (empty list: they agree).
 
     expected: [{pin: '0'|'1'|...}] per sample; measured: {corner: {meas name: volts}};
-    vdd: {corner: volts} names every corner that must be there."""
+    vdd: {corner: volts} names every corner that must be there; vecs: the input vector of
+    each sample, named in each reason when given (a state-holding cell's, whose output at a
+    sample hangs on the way there as well as on the inputs)."""
     bad = []
+
+    def at(i):
+        if not vecs:
+            return f"sample {i}"
+        return f"sample {i} (" + " ".join(f"{p}={v}" for p, v in vecs[i].items()) + ")"
     for corner, v_dd in vdd.items():
         m = measured.get(corner)
         if m is None:
@@ -192,14 +205,14 @@ def logic_verdict(expected, measured, vdd, outputs):
                     continue
                 want = exp.get(p)
                 if want not in ("0", "1"):
-                    bad.append(f"{corner}: model output {p} at sample {i} is {want!r}, not 0 or 1")
+                    bad.append(f"{corner}: model output {p} at {at(i)} is {want!r}, not 0 or 1")
                     continue
                 v = m[name]
                 got = digitise(v, v_dd)
                 if got != want:
-                    bad.append(f"{corner}: {p} at sample {i} is {v:.3f} V ({got}), model says {want}")
+                    bad.append(f"{corner}: {p} at {at(i)} is {v:.3f} V ({got}), model says {want}")
                 elif rail_deviation(v, got, v_dd) > LEVEL_FRACTION:
-                    bad.append(f"{corner}: {p} at sample {i} is {v:.3f} V, more than "
+                    bad.append(f"{corner}: {p} at {at(i)} is {v:.3f} V, more than "
                                f"{LEVEL_FRACTION:.0%} of VDD from its rail")
     return bad
 
@@ -299,6 +312,10 @@ def run(cell: str, gds: Path | None = None, workdir=None, model=None) -> Postlay
     if c.kind == "logic":
         test = (f"ngspice on the extracted netlist with R and C against the Verilog model, "
                 f"corners {', '.join(cs)}")
+        if c.timing == "state":
+            from uvkeep.cells import logic
+            test += (f"; {len(patterns(c))} input vectors through every change between the "
+                     f"{len(logic.states(c))} stable states")
     else:
         test = (f"DC: VPWR at VDD, VGND at 0, |I| of each supply below {DC_CURRENT_BOUND_A:g} A "
                 f"(no conduction path), corners {', '.join(cs)}")
@@ -325,7 +342,8 @@ def run(cell: str, gds: Path | None = None, workdir=None, model=None) -> Postlay
         return res
     if c.kind == "logic":
         res.failures += logic_verdict(expected, res.measured,
-                                      {k: v["voltage_v"] for k, v in cs.items()}, c.outputs)
+                                      {k: v["voltage_v"] for k, v in cs.items()}, c.outputs,
+                                      vecs if c.timing == "state" else None)
     else:
         res.failures += dc_verdict(res.measured, list(cs))
     return res
