@@ -27,6 +27,9 @@ class Cell:
     kind: str = "logic"            # logic, tap, fill
     title: str = ""                # one line for the datasheet
     kit_equivalent: str = ""       # the kit's nearest cell, compared in the datasheet
+    # How the kit cell stands in, where its pins differ: kit pin -> this cell's pin. Two kit
+    # pins on one pin are tied (C2_1: the kit's maj3_1 with its output X fed back to C).
+    kit_pins: dict = field(default_factory=dict)
     timing: str = "combinational"  # combinational, or state: the function is a next-state rule
     family: str = ""               # c_element: held to the values table's c_element figures
 
@@ -63,7 +66,8 @@ CELLS = {
              drive=1, timing="state", family="c_element",
              title="2-input Muller C-element: Y rises when A and B are high, falls when both are "
                    "low, holds otherwise",
-             kit_equivalent="sky130_fd_sc_hd__maj3_1"),
+             kit_equivalent="sky130_fd_sc_hd__maj3_1",
+             kit_pins={"A": "A", "B": "B", "C": "Y", "X": "Y"}),
         Cell("TAP_1", "tap_1", ("VPWR", "VGND"), dict(_SUPPLY), kind="tap",
              title="well tap: nwell tied to VPWR, substrate tied to VGND; no devices",
              kit_equivalent="sky130_fd_sc_hd__tapvpwrvgnd_1"),

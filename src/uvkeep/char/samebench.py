@@ -16,11 +16,19 @@ uvkeep cell's from its Liberty file of the same run, the kit cell's from the nom
 here), at the nominal input transition; for a cell of several inputs, each arc at the
 capacitance of its own input.
 
+A cell whose kit counterpart stands in only with some of its pins tied (the manifest's
+kit_pins: C2_1's stand-in is the kit's maj3_1 with its output X fed back to its input C) is
+compared with the kit cell so composed: a subcircuit of the extracted kit cell with those
+pins joined and named as the uvkeep cell's, described by the kit's Liberty function with
+each kit pin renamed (maj3_1's X = (A&B)|(A&C)|(B&C) becomes Y = (A&B)|(A&Y)|(B&Y)), and
+characterised as a cell that holds state when that function names its own output.
+
 Cost: the nominal point only (not whole tables): one ngspice session per arc and input
 edge, one for leakage; then one session per arc and edge for each cell at equal effort (no
 leakage session there).
 """
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -72,6 +80,53 @@ def kit_cell_description(c, corner):
                 kind="logic" if function else c.kind, title=f"the kit's {name}")
 
 
+def _renamed(expr, names):
+    """A Liberty function with each pin name renamed by `names` (others unchanged)."""
+    return re.sub(r"[A-Za-z_]\w*", lambda m: names.get(m.group(0), m.group(0)), expr)
+
+
+def composed(raw, c):
+    """The kit cell description `raw` composed as manifest cell `c` says (c.kit_pins: kit
+    pin -> uvkeep pin; kit pins on one uvkeep pin are tied): signal pins renamed and
+    joined, supplies as the kit's; the output's function renamed, read as a next-state rule
+    (timing "state") when it names the output itself. `raw` itself when c has no kit_pins."""
+    m = c.kit_pins
+    if not m:
+        return raw
+    where = f"kit cell {raw.name} composed as {c.name}"
+    signal = [p for p in raw.pins if raw.directions[p] != "inout"]
+    unmapped = [p for p in signal if p not in m]
+    if unmapped or set(m) - set(signal):
+        raise CannotRun(f"{where}: kit_pins {m} do not name its signal pins {' '.join(signal)}")
+    pins = list(dict.fromkeys(m[p] for p in signal))
+    directions = {q: ("output" if any(raw.directions[p] == "output" for p in signal if m[p] == q)
+                      else "input") for q in pins}
+    function = {m[o]: _renamed(f, m) for o, f in raw.function.items()}
+    from uvkeep.cells import logic
+    state = any(o in logic.names(f) for o, f in function.items())
+    tied = [f"{p} on {m[p]}" for p in signal if m[p] != p]
+    name = raw.name + "__" + "_".join(f"{p}{m[p]}" for p in signal if m[p] != p)
+    supplies = [p for p in raw.pins if raw.directions[p] == "inout"]
+    return Cell(name, "", tuple(pins + supplies), {**directions, **{p: "inout" for p in supplies}},
+                function, drive=c.drive, kind=raw.kind, timing="state" if state else "combinational",
+                title=f"the kit's {raw.name}, {', '.join(tied)}")
+
+
+def wrapper_netlist(raw, comp, kit_pins, extracted, out):
+    """The netlist of the composed cell `comp`: the extracted kit cell `raw` (file
+    `extracted`) and a subcircuit around it with each kit pin on its uvkeep pin (kit_pins;
+    supplies on themselves). The extracted file itself when nothing is composed."""
+    if comp is raw:
+        return Path(extracted)
+    conn = [kit_pins.get(p, p) if raw.directions[p] != "inout" else p for p in raw.pins]
+    text = (Path(extracted).read_text().rstrip() + "\n\n"
+            f"* {comp.title}\n.subckt {comp.name} {' '.join(comp.pins)}\n"
+            f"Xkit {' '.join(conn)} {raw.name}\n.ends {comp.name}\n")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    return Path(out)
+
+
 def _extract(gds, top, pins, corner, workdir):
     from uvkeep.signoff import extract
     return extract.extract(gds, top, Path(workdir), mode="rc", rc=values()["corners"][corner]["rc"],
@@ -108,7 +163,8 @@ def measure(names, corners, uv_libs, jobs, workdir):
     if not todo:
         return {}
     gds = kitlib.path("gds")
-    kit = {(n, k): kit_cell_description(manifest_cell(n), k) for n, k in todo}
+    raw = {(n, k): kit_cell_description(manifest_cell(n), k) for n, k in todo}
+    kit = {t: composed(raw[t], manifest_cell(t[0])) for t in todo}
     # Extractions: the kit cell of every (cell, corner); the uvkeep cell of every logic one.
     tasks = [("kit", n, k) for n, k in todo] + \
             [("uvkeep", n, k) for n, k in todo if kit[(n, k)].function]
@@ -117,7 +173,10 @@ def measure(names, corners, uv_libs, jobs, workdir):
         who, n, k = t
         d = workdir / "extract" / k
         if who == "kit":
-            return _extract(gds, kit[(n, k)].name, kit[(n, k)].pins, k, d)
+            r = raw[(n, k)]
+            ext = _extract(gds, r.name, r.pins, k, d)
+            return wrapper_netlist(r, kit[(n, k)], manifest_cell(n).kit_pins, ext,
+                                   d / f"{kit[(n, k)].name}.spice")
         return liberty.cell_inputs(d, k, [n])[n]["netlist"]
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
@@ -129,7 +188,8 @@ def measure(names, corners, uv_libs, jobs, workdir):
     out = {}
     for t, data in zip(todo, first):
         n, k = t
-        out.setdefault(n, {})[k] = {"kit_cell": kit[t].name, "kit_pins": kit[t].pins,
+        out.setdefault(n, {})[k] = {"kit_cell": raw[t].name, "kit_pins": kit[t].pins,
+                                    "kit_title": kit[t].title,
                                     "kit": figures_at(data, nom[t]),
                                     "effort": {}}
     # Pass 2: both cells at equal effort.

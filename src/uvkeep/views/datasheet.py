@@ -96,11 +96,24 @@ def figures(lib, name, drive):
     return out
 
 
-def kit_liberty_figures(corner, kit_name, drive):
+def kit_liberty_figures(corner, kit_name, drive, kit_pins=None):
     """The kit's own figures from its Liberty file at the same point; None when the file
-    has no such cell (the kit's tap and fill cells)."""
+    has no such cell (the kit's tap and fill cells). With kit_pins (kit pin -> uvkeep pin,
+    the manifest's composition of a stand-in), pins and arcs carry the uvkeep cell's names,
+    and those of a kit input tied to an output (fed back, no longer an input) are left out."""
     g = kitlib.liberty_cell(corner, kit_name)
-    return figures(g, kit_name, drive) if g is not None else None
+    if g is None:
+        return None
+    f = figures(g, kit_name, drive)
+    if not kit_pins:
+        return f
+    outs = {kit_pins[p] for p in f["limits"] if p in kit_pins}
+    f["pins"] = {kit_pins[p]: v for p, v in f["pins"].items()
+                 if p in kit_pins and kit_pins[p] not in outs}
+    f["limits"] = {kit_pins[p]: v for p, v in f["limits"].items() if p in kit_pins}
+    f["arcs"] = {(kit_pins[a], kit_pins[b]): v for (a, b), v in f["arcs"].items()
+                 if a in kit_pins and b in kit_pins and kit_pins[a] not in outs}
+    return f
 
 
 def cell_size_um(gds_cell):
@@ -314,7 +327,8 @@ def text(name, lib_paths, sheet):
     kname = compared_kit_cell(c)
     nom = values()["liberty"]["nominal_point"]
     ours = {k: figures(liberty.read(p), name, c.drive) for k, p in lib_paths.items()}
-    kitlib_f = {k: kit_liberty_figures(k, kname, c.drive) for k in lib_paths} if kname else {}
+    kitlib_f = {k: kit_liberty_figures(k, kname, c.drive, c.kit_pins) for k in lib_paths} \
+        if kname else {}
     if kname and set(sheet.bench) != set(lib_paths):
         raise CannotRun(f"{name}: same-bench figures of {kname} at {sorted(sheet.bench)}, "
                         f"not at every corner {sorted(lib_paths)}")
@@ -329,7 +343,8 @@ def text(name, lib_paths, sheet):
              "uvkeep's timing, energy, capacitance and leakage figures are read from the Liberty "
              "files that run wrote (ngspice on the Magic RC extraction of the cell, "
              "library/lib when the views are committed)." +
-             (f" The kit's nearest cell, {kname}, stands beside it in two ways, each labelled by "
+             (stand_in_words(c, kname) if kname and c.kit_pins else
+              f" The kit's nearest cell, {kname}, stands beside it in two ways, each labelled by "
               f"its source: \"{KIT_SOURCE}\" (the kit cell's layout, from the kit's GDS under "
               f"PDK_ROOT, extracted with R and C by uvkeep's own extraction and characterised by "
               f"uvkeep's own characteriser at the same corner and point) and \"{KIT_LIBERTY}\" "
@@ -493,11 +508,31 @@ def _leakage_notes(name, kname, corners, ours, sheet, kitlib_f):
     return out
 
 
+def stand_in_words(c, kname):
+    """How a composed kit stand-in (the manifest's kit_pins) is set beside cell `c`."""
+    m = c.kit_pins
+    tied = [p for p in m if m[p] != p]
+    joins = {}
+    for p in tied:
+        joins.setdefault(m[p], []).append(p)
+    how = "; ".join(f"its pins {' and '.join(ps)} joined as {q}" for q, ps in joins.items())
+    return (f" The kit has no cell like {c.name}; its stand-in is {kname} composed as the "
+            f"manifest says ({how}), so that it holds state as {c.name} does. It stands beside "
+            f"{c.name} in two ways, each labelled by its source: \"{KIT_SOURCE}\" (the kit "
+            f"cell's layout, from the kit's GDS under PDK_ROOT, extracted with R and C by "
+            f"uvkeep's own extraction, wrapped in a subcircuit that joins those pins, and "
+            f"characterised by uvkeep's own characteriser as a cell that holds state, from its "
+            f"start states as {c.name} is, at the same corner and point) and \"{KIT_LIBERTY}\" "
+            f"(read from the kit's {kitlib.LIBRARY} Liberty file of the same corner at the same "
+            f"point: the kit's tables of {kname} alone, nothing fed back, its pins named as "
+            f"{c.name}'s; the kit file's own arc conditions, not {c.name}'s start states).")
+
+
 def compared_kit_cell(c):
     """The kit cell a sheet sets beside manifest cell `c` on the same bench: its
-    kit_equivalent, but for a cell that holds state: its kit stand-in is a combinational
-    cell with its output fed back to one input, which this page does not compose yet."""
-    return "" if c.holds_state else c.kit_equivalent
+    kit_equivalent; for a cell that holds state, only when the manifest says how the kit
+    cell is composed into a stand-in (kit_pins), since no kit cell holds state alone."""
+    return c.kit_equivalent if (not c.holds_state or c.kit_pins) else ""
 
 
 def kit_files_read(name, corners):
@@ -511,7 +546,7 @@ def kit_files_read(name, corners):
         kitlib.spice_subckt(c.kit_equivalent)
     if compared_kit_cell(c):
         for k in corners:
-            kit_liberty_figures(k, c.kit_equivalent, c.drive)
+            kit_liberty_figures(k, c.kit_equivalent, c.drive, c.kit_pins)
 
 
 def write(name, lib_paths, gds_cell, outdir, sheet):
