@@ -593,3 +593,108 @@ def test_cell_size_is_the_boundary_span(reverse):
     assert datasheet.cell_size_um(c) == (4, 5)
     with pytest.raises(CannotRun, match="has no prBoundary"):
         datasheet.cell_size_um(gdstk.Cell("U"))
+
+
+# ---------------------------------------------------------------- a composed kit stand-in
+
+def test_stand_in_composed_as_the_manifest_says():
+    """C2_1's stand-in: the kit's maj3_1 with X fed back to C, named as C2_1's pins, read
+    as a cell that holds state with the kit's function renamed."""
+    from uvkeep.char import samebench
+    corner = phase1_corners()[0]
+    c = CELLS["C2_1"]
+    raw = samebench.kit_cell_description(c, corner)
+    comp = samebench.composed(raw, c)
+    assert raw.function == {"X": "(A&B) | (A&C) | (B&C)"}
+    assert comp.function == {"Y": "(A&B) | (A&Y) | (B&Y)"} and comp.timing == "state"
+    assert comp.pins == ("A", "B", "Y", "VGND", "VNB", "VPB", "VPWR")
+    assert comp.inputs == ["A", "B"] and comp.outputs == ["Y"]
+    # A cell without kit_pins is the kit cell itself.
+    inv = samebench.kit_cell_description(CELLS["INV_2"], corner)
+    assert samebench.composed(inv, CELLS["INV_2"]) is inv
+
+
+def test_stand_in_wrapper_ties_the_fed_back_pin(tmp_path):
+    from uvkeep.char import samebench
+    c = CELLS["C2_1"]
+    raw = samebench.kit_cell_description(c, phase1_corners()[0])
+    comp = samebench.composed(raw, c)
+    ext = tmp_path / "ext.spice"
+    ext.write_text(f".subckt {raw.name} {' '.join(raw.pins)}\n.ends\n")
+    out = samebench.wrapper_netlist(raw, comp, c.kit_pins, ext, tmp_path / "w.spice")
+    lines = out.read_text().splitlines()
+    assert f".subckt {comp.name} A B Y VGND VNB VPB VPWR" in lines
+    # the kit's ports A B C VGND VNB VPB VPWR X: C and X both on Y
+    assert f"Xkit A B Y VGND VNB VPB VPWR Y {raw.name}" in lines
+
+
+@pytest.mark.parametrize("bad", [{"A": "A", "B": "B", "X": "Y"},                  # C left out
+                                 {"A": "A", "B": "B", "C": "Y", "X": "Y", "D": "A"}])  # no such pin
+def test_stand_in_with_kit_pins_not_its_pins_cannot_run(bad):
+    import dataclasses
+    from uvkeep.char import samebench
+    c = dataclasses.replace(CELLS["C2_1"], kit_pins=bad)
+    raw = samebench.kit_cell_description(c, phase1_corners()[0])
+    with pytest.raises(CannotRun, match="do not name its signal pins A B C X"):
+        samebench.composed(raw, c)
+
+
+def test_stand_in_liberty_figures_named_as_the_cell():
+    """The kit's own maj3_1 figures under C2_1's names: A and B, the fed-back C left out."""
+    c = CELLS["C2_1"]
+    plain = datasheet.kit_liberty_figures("tt_025C_1v80", c.kit_equivalent, 1)
+    named = datasheet.kit_liberty_figures("tt_025C_1v80", c.kit_equivalent, 1, c.kit_pins)
+    assert set(plain["arcs"]) == {("A", "X"), ("B", "X"), ("C", "X")}
+    assert set(named["arcs"]) == {("A", "Y"), ("B", "Y")}
+    assert set(named["pins"]) == {"A", "B"}
+    assert named["arcs"][("A", "Y")] == plain["arcs"][("A", "X")]
+
+
+# The stand-in on uvkeep's bench against the kit's own Liberty file for maj3_1, which the
+# kit's makers characterised without the feedback: the fed-back input C is then part of the
+# load the output drives, so the file is read at the nominal load plus C's own capacitance
+# (the file's). Delay and transition within KIT_BENCH_RATIO either way. The internal energies
+# are not compared: the file holds no switching of C, which the composed cell's output drives
+# on each edge (listed unmet: check:kit-stand-in-energy:C2_1).
+def stand_in_reference(corner):
+    from uvkeep.views import liberty
+    c = CELLS["C2_1"]
+    k = c.kit_equivalent
+    g = kitlib.liberty_cell(corner, k)
+    cc = float(g.get_group("cell", k).get_group("pin", "C")["capacitance"])
+    nom = values()["liberty"]["nominal_point"]
+    load = nom["output_load_pf_per_drive"] * c.drive + cc
+    out = {}
+    for kind, label in COMPARED:
+        if "energy" in label:
+            continue
+        v = liberty.interpolate(*liberty.table(g, k, "X", "A", kind), nom["input_transition_ns"], load)
+        out[f"A->Y {label}"] = float(datasheet.FORMAT[kind](v))
+    return out
+
+
+@pytest.mark.parametrize("corner", phase1_corners())
+def test_stand_in_same_bench_agrees_loosely_with_the_kits_liberty(corner):
+    md = committed("datasheets", "C2_1.md").read_text()
+    tab = nominal_tables(md)[corner]
+    ref = stand_in_reference(corner)
+    bench = {label: float(tab[label][datasheet.KIT_SOURCE]) for label in ref}
+    assert kit_bench_misses(bench, ref) == []
+    for label in bench:
+        assert kit_bench_misses({**bench, label: 2 * bench[label]}, ref), label
+        assert kit_bench_misses({**bench, label: bench[label] / 2}, ref), label
+    # The stand-in's fall is far slower than its rise: a swapped delay edge fails.
+    swapped = {**bench, "A->Y delay rise, ps": bench["A->Y delay fall, ps"],
+               "A->Y delay fall, ps": bench["A->Y delay rise, ps"]}
+    assert kit_bench_misses(swapped, ref)
+
+
+def test_stand_in_sheet_says_how_the_kit_figure_was_obtained():
+    md = committed("datasheets", "C2_1.md").read_text()
+    assert "its stand-in is sky130_fd_sc_hd__maj3_1 composed as the manifest says (its pins C and X " \
+           "joined as Y)" in md
+    assert "wrapped in a subcircuit that joins those pins" in md
+    assert "nothing fed back" in md
+    for corner, tab in nominal_tables(md).items():
+        assert set(next(iter(tab.values()))) == {"C2_1, its Liberty file", datasheet.KIT_SOURCE,
+                                                 datasheet.KIT_LIBERTY}

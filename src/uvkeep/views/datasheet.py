@@ -490,6 +490,14 @@ def _plain(d):
 
 def _leakage_notes(name, kname, corners, ours, sheet, kitlib_f):
     out = []
+    kit_models = {d.model for d in kitlib.spice_subckt(kname)[1]}
+    own_models = {d.model for d in own_devices(name)[1]}
+    hvt = sorted(m.replace("sky130_fd_pr__", "") for m in kit_models - own_models if m.endswith("_hvt"))
+    if hvt:
+        out.append(f"- The kit's {kname} is drawn with {', '.join(hvt)} (high threshold); "
+                   f"{name} uses the template's {', '.join(sorted(m.replace('sky130_fd_pr__', '') for m in own_models))} "
+                   f"(values table, template.devices), whose off current is higher: most of the "
+                   f"leakage difference below comes from that.")
     for k in corners:
         bench = sheet.bench[k]["kit"]["leakage_nw"]
         lib = kitlib_f[k]

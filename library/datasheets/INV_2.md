@@ -110,6 +110,7 @@ Each cell loaded with 4 times its own input capacitance, both measured on uvkeep
 
 Run: `uvkeep build --commit-views` (the command `make views` runs) on 2026-12-17.
 
+- The kit's sky130_fd_sc_hd__inv_2 is drawn with pfet_01v8_hvt (high threshold); INV_2 uses the template's nfet_01v8, pfet_01v8 (values table, template.devices), whose off current is higher: most of the leakage difference below comes from that.
 - Leakage at tt_025C_1v80: the kit's Liberty file gives sky130_fd_sc_hd__inv_2 0.004248 nW, 1.46 times the 0.002918 nW its own layout leaks on uvkeep's bench (extracted here, today's models). The same-bench figure is the one to compare with INV_2's 0.5819 nW (199 times the kit cell's).
 - Leakage at ss_100C_1v60: the kit's Liberty file gives sky130_fd_sc_hd__inv_2 4.574 nW, 671 times the 0.006819 nW its own layout leaks on uvkeep's bench (extracted here, today's models). The same-bench figure is the one to compare with INV_2's 2.913 nW (427 times the kit cell's).
 - Internal energy on the output's falling edge is negative: the Liberty files split energy as the kit's own do. The rising-edge figure is the energy drawn from VPWR less the C*V^2/2 left stored in the load; the falling-edge figure loses that C*V^2/2, which was drawn on the rise and is dumped to VGND now. So a rise and a fall sum to the cell's internal energy alone, and STA adds the load's C*V^2/2 per transition itself.
