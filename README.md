@@ -5,7 +5,8 @@ circuits on SkyWater SKY130 (the sky130A kit under `PDK_ROOT`) with laygo2 templ
 grids, on the project's own 12-track template (4.08 um rows, a 0.46 um site), and writes
 the views of each cell. The library it is building toward serves precharge half-buffer
 (PCHB) pipelines: domino evaluate blocks with keepers, Muller C-elements and a mutex. Built
-so far are the cells INV_2, TAP_1 and FILL_1, with their CDL, GDS, LEF, Liberty at
+so far are the cells INV_2, C2_1 (the Muller C-element, the first cell that holds state),
+TAP_1 and FILL_1, with their CDL, GDS, LEF, Liberty at
 tt_025C_1v80 and ss_100C_1v60, Verilog and datasheets; their sign-off gates (DRC with
 Magic, with the kit's KLayout deck and with the template's own rules that neither deck
 checks here, LVS with netgen, the post-extraction check, LEF and Liberty consistency, the
@@ -222,6 +223,13 @@ tt_025C_1v80 (2.91 against 0.0068 nW at ss_100C_1v60), since the specification (
 gives logic cells sky130_fd_pr__pfet_01v8 where the kit's inverter uses the hvt pfet. The
 kit's own Liberty file gives that cell 4.574 nW at ss_100C_1v60, 671 times what its layout
 leaks on uvkeep's bench; each datasheet sets both beside uvkeep's figure, labelled by source.
+The same run characterised C2_1, the Muller C-element, from its Magic RC extraction: at the
+nominal point its rise/fall delay ratio is 1.007 on A->Y and 0.925 on B->Y at tt_025C_1v80
+(about 169 and 168 ps, 161 and 174 ps), 1.102 and 1.019 at ss_100C_1v60, all four inside the
+values table's c_element band of 0.85 to 1.15. A clean `make library JOBS=3` on 2026-12-17
+spent 65.1 s on the tt_025C_1v80 corner (extraction 1.9 s, characterisation 37.0 s, the
+independent bench 26.1 s) and 62.1 s on ss_100C_1v60; the build prints these lines itself
+(`char CORNER: wall time: ...`).
 `make library` writes the report and the datasheets again under `build/library/` on every run.
 
 ## Requirements
