@@ -690,3 +690,24 @@ def test_a_when_naming_no_pin_of_the_cell_cannot_run(tmp_path):
     bad.write_text(path.read_text().replace('when : "A&!B&Y";', 'when : "A&!B&Z";'))
     r = liberty.check(bad, TT, regenerated=bad, independent=ind)
     assert r.exit_code == 2 and "when 'A&!B&Z' is not a function of the cell's inputs" in r.cannot_run, r.summary()
+
+
+def test_a_bench_from_a_wrong_side_state_cannot_run(tmp_path):
+    """C2_1's A rise measured while B is low (a wrong side state: the A rise switches Y only
+    while B is high): the bench starts where it says (A and B low force Y low), Y never rises,
+    and the session cannot run for want of its delay; the right side state runs. A table
+    from a wrong side state of a C-element is never written."""
+    vdd = values()["corners"][TT]["voltage_v"]
+    right = arcs.timing_arcs(C2)[0]
+    wrong_start = logic.EdgeStart((("B", 0),), (("Y", 0),))
+    wrong = arcs.Arc("A", "Y", "positive_unate", (("B", 0),),
+                     (("rise", wrong_start), ("fall", right.start("fall"))))
+    for arc, ok in ((right, True), (wrong, False)):
+        deck, names, *_ = arcs.arc_deck(C2, arc, "rise", TT, SCHEMATIC, at=())
+        job = ngspice.Job("a_rise", deck, names)
+        if ok:
+            r = ngspice.run(job, tmp_path / "right")
+            assert abs(r["bn_y"]) <= arcs.FINAL_TOL * vdd and r["dn"] > 0
+        else:
+            with pytest.raises(ngspice.NgspiceError, match="missing measurements: dn"):
+                ngspice.run(job, tmp_path / "wrong")

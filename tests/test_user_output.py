@@ -100,7 +100,10 @@ def characterise_with_fakes(monkeypatch, tmp_path, capsys, fail=()):
 
 PER_CELL = {"INV_2": ["INV_2 leakage", "INV_2 arc A->Y: A rise, Y fall",
                       "INV_2 arc A->Y: A fall, Y rise"],
+            "C2_1": ["C2_1 leakage", "C2_1 arc A->Y: A rise, Y rise", "C2_1 arc A->Y: A fall, Y fall",
+                     "C2_1 arc B->Y: B rise, Y rise", "C2_1 arc B->Y: B fall, Y fall"],
             "TAP_1": ["TAP_1 leakage"], "FILL_1": ["FILL_1 leakage"]}
+SESSIONS = sum(len(v) for v in PER_CELL.values())
 
 
 def test_characterisation_prints_sessions_and_cells_done(monkeypatch, tmp_path, capsys):
@@ -122,8 +125,8 @@ def test_characterisation_prints_sessions_and_cells_done(monkeypatch, tmp_path, 
 def test_characterisation_names_a_failed_session(monkeypatch, tmp_path, capsys):
     name = "INV_2__tt_025C_1v80__leakage"
     _, lines, error = characterise_with_fakes(monkeypatch, tmp_path, capsys, fail={name})
-    assert error is not None and "1 of 5 ngspice runs failed" in str(error) and name in str(error)
-    assert len(lines) == 5 and all(LINE.match(l) for l in lines), lines
+    assert error is not None and f"1 of {SESSIONS} ngspice runs failed" in str(error) and name in str(error)
+    assert len(lines) == SESSIONS and all(LINE.match(l) for l in lines), lines
     assert [l for l in lines if "FAILED" in l] == [l for l in lines
                                                    if l.endswith("(INV_2 leakage: FAILED)")]
     assert len([l for l in lines if "FAILED" in l]) == 1
