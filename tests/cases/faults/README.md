@@ -7,14 +7,17 @@ named gate to fail with a verdict; the control patches (`*_at_rule`, `*_inside_t
 must pass. The list is fixed and runs on every CI run. The `c2_*` patches plant the same
 layout faults in C2_1 (its CDL, generator or LEF writer); C2_1's W fault is written in the
 CDL, since one finger of its shared diffusion cannot be widened alone without breaking a
-DRC rule.
+DRC rule. C2_1's view faults: `liberty_c2_delay_halved` (check-liberty), `liberty_c2_arc_swapped`
+(its A->Y rise and fall tables exchanged: the independent comparison) and
+`verilog_c2_combinational` (its model made Y = A & B: the post-extraction check).
 
 ## remake.py
 
 Rewrites the patches whose context moves with the product (the DRC spacing patches, the
-`c2_*` patches of C2_1 and the Liberty patches: a halved delay, a halved rise_power table, a doubled pin capacitance,
-swapped leakage states): `.venv/bin/python tests/cases/faults/remake.py` after a change to
-INV_2's generator or a new characterisation.
+`c2_*` patches of C2_1, the Liberty patches: a halved delay, a halved rise_power table, a
+doubled pin capacitance, swapped leakage states, C2_1's halved delay and swapped arc; and
+C2_1's combinational Verilog model): `.venv/bin/python tests/cases/faults/remake.py` after a
+change to a generator or a new characterisation.
 
 ## random_draws.py
 
