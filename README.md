@@ -10,9 +10,9 @@ TAP_1 and FILL_1, with their CDL, GDS, LEF, Liberty at
 tt_025C_1v80 and ss_100C_1v60, Verilog and datasheets; their sign-off gates (DRC with
 Magic, with the kit's KLayout deck and with the template's own rules that neither deck
 checks here, LVS with netgen, the post-extraction check, LEF and Liberty consistency, the
-XOR against the kit's cells); the faults those gates must catch; and a block of 16 INV_2
-stages placed and routed with TAP_1 and FILL_1. C2_1's datasheet does not yet set the kit's
-stand-in beside it on the same bench (listed unmet). Everything the specification asks for
+XOR against the kit's cells); the faults those gates must catch; and a routed block: a
+chain of 16 INV_2 stages and a 4-stage Muller pipeline of C2_1 with INV_2 acknowledge
+inverters, placed and routed with TAP_1 and FILL_1. Everything the specification asks for
 that is not built yet is on the list of unmet figures: `uvkeep unmet` prints it.
 
 ## Set-up on a fresh machine
@@ -182,6 +182,26 @@ input edge, the way into a start, and a walk through every single-input change.
   drives each copy into each start its own way and checks it there, and runs one transient
   per arc.
 
+## The routed block
+
+`uvkeep block` (`src/uvkeep/block`) writes the block's gate-level netlist: a chain of INV_2
+stages from port `a` to port `y`, and a Muller pipeline whose stage i is a C2_1 taking the
+request from its left on A and, on B, the inverted output of the stage to its right (an
+INV_2 per stage), with handshake ports `req_in`, `ack_out` on the left and `req_out`,
+`ack_in` on the right. OpenROAD places and routes it with TAP_1 and FILL_1; Magic merges
+the cells' GDS; both DRC decks, the template-rules DRC and netgen LVS check the merged
+block; OpenSTA times it at both corners with each corner's RC corner.
+
+The handshake makes a timing loop of each pair of neighbouring stages. The SDC
+(`src/uvkeep/block/sdc.py`) cuts each loop with `set_disable_timing` at the B->Y arc of the
+left stage's C-element (`src/uvkeep/block/loops.py`), so that the request path, A->Y
+through every stage, stays timed; the run's summary lists every cut arc. Two checks read
+the cuts: the netlist's own arcs must form no loop once the SDC's are removed, and each
+loop OpenSTA reports (it finds loops before it reads the SDC) must pass through an SDC cut,
+be broken by OpenSTA at that arc and nowhere else, with the arcs OpenSTA shows disabled by
+constraint equal to the SDC's. A loop OpenSTA broke at an arc the SDC did not name fails
+the block; `tests/test_block_loops.py` plants one (a copy whose cut list drops a cut).
+
 ## Repository layout
 
 - `src/uvkeep/template.yaml`: the template file (cell height, tracks, site, rails, pin grid,
@@ -227,7 +247,11 @@ leaks on uvkeep's bench; each datasheet sets both beside uvkeep's figure, labell
 The same run characterised C2_1, the Muller C-element, from its Magic RC extraction: at the
 nominal point its rise/fall delay ratio is 1.007 on A->Y and 0.925 on B->Y at tt_025C_1v80
 (about 169 and 168 ps, 161 and 174 ps), 1.102 and 1.019 at ss_100C_1v60, all four inside the
-values table's c_element band of 0.85 to 1.15. A clean `make library JOBS=3` on 2026-12-17
+values table's c_element band of 0.85 to 1.15. The kit has no C-element; C2_1's datasheet
+sets beside it the kit's sky130_fd_sc_hd__maj3_1 with its output X fed back to its input C,
+extracted and characterised on uvkeep's bench by the same run: at tt_025C_1v80 it rises in
+194.8 ps and falls in 359.2 ps on A->Y (ratio 0.54), and C2_1 takes 13.14 um2 against its
+10.01 um2. A clean `make library JOBS=3` on 2026-12-17
 spent 65.1 s on the tt_025C_1v80 corner (extraction 1.9 s, characterisation 37.0 s, the
 independent bench 26.1 s) and 62.1 s on ss_100C_1v60; the build prints these lines itself
 (`char CORNER: wall time: ...`).
