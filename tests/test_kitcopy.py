@@ -1,15 +1,26 @@
 """The kit-copy XOR (uvkeep library specification, section 3.4) on shapes drawn here, with
-a planted "kit" folder in tmp: an identical cell and a mirrored copy are flagged, a cell
-just inside the threshold is flagged and one just outside is not (each cell as the
-checked one and as the kit one), and a garbled GDS or an empty kit folder fails."""
+a planted "kit" folder in tmp, and on copies of the kit's own cells re-framed at run time:
+
+- a copy is flagged wherever it lies (moved, mirrored, beside a stray shape that shifts its
+  bounding box), on each term: the devices (diff, tap and poly, each layer on its own) and
+  the four layers summed (diff, poly, li1, met1);
+- a kit cell moved into the 4.08 um frame with new met1 rails (and new li1) keeps its
+  devices and is flagged on them, though its four-layer fraction lies past the threshold;
+- each term just inside the threshold is flagged and just outside is not, on each side (the
+  checked cell the smaller and the larger), one layer of the devices past while the other
+  is inside, and the greatest layer fraction judged, never the least;
+- a garbled or missing GDS, an empty kit folder or a cell with nothing to compare fails."""
+
+import re
 
 import gdstk
 import pytest
 
+from conftest import built
 from uvkeep.signoff import kitcopy
 
 F = 0.10   # values table, consistency.kit_copy_xor_fraction (checked below)
-DIFF, POLY, LI1, MET1 = (65, 20), (66, 20), (67, 20), (68, 20)
+DIFF, TAP, POLY, LI1, MET1 = (65, 20), (65, 44), (66, 20), (67, 20), (68, 20)
 
 
 def write(path, name, rects):
@@ -29,8 +40,16 @@ SHAPE = [((0, 0, 3000, 480), MET1), ((0, 3600, 3000, 4080), MET1), ((400, 600, 9
          ((1200, 800, 1370, 3000), LI1), ((2200, 700, 2370, 1500), LI1)]
 
 
+def moved(rects, dx, dy):
+    return [((x0 + dx, y0 + dy, x1 + dx, y1 + dy), l) for (x0, y0, x1, y1), l in rects]
+
+
 def mirror_y(rects, width=3000):
     return [((width - x1, y0, width - x0, y1), l) for (x0, y0, x1, y1), l in rects]
+
+
+def mirror_x(rects, height=4080):
+    return [((x0, height - y1, x1, height - y0), l) for (x0, y0, x1, y1), l in rects]
 
 
 def scan(tmp_path, mine, kit, name="MINE"):
@@ -39,17 +58,49 @@ def scan(tmp_path, mine, kit, name="MINE"):
     return kitcopy.run(gds, name, kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
 
 
-def assert_copy(r, cell, fraction, orients):
-    """A failed verdict (exit 1) that names `cell` as the closest kit cell at `fraction`, and
-    flags it, and nothing else, in each of `orients`."""
+COPY = re.compile(r"^  COPY \((devices|four layers)\): (\S+) \((.*), (R0|MX|MY|R180), moved by "
+                  r"\((-?[\d.]+), (-?[\d.]+)\) um\) fraction ([\d.]+) \((.*)\)$")
+
+
+def copies(r):
+    """{(term, kit cell, orientation): (fraction, layer words)} from the COPY lines."""
+    out = {}
+    for ln in r.summary().splitlines():
+        m = COPY.match(ln)
+        if m:
+            out[(m[1], m[2], m[4])] = (float(m[7]), m[8])
+    return out
+
+
+def closest(r, term):
+    """The closest line of a term: 'devices (...)' or 'four layers (...)'."""
+    head = "  closest devices (" if term == "devices" else "  closest four layers ("
+    lines = [ln for ln in r.summary().splitlines() if ln.startswith(head)]
+    assert len(lines) == 1, r.summary()
+    return lines[0]
+
+
+def assert_copy(r, cell, fraction, orients, terms=("devices", "four layers")):
+    """A failed verdict (exit 1) flagging `cell`, and nothing else, in each of `orients` on
+    each of `terms`, at `fraction` (or {term: fraction}); the closest line of each term
+    names it."""
     assert r.exit_code == 1 and r.cannot_run is None, r.summary()
-    assert r.closest[1] == cell and r.closest[2] in orients, r.summary()
-    assert r.fraction == pytest.approx(fraction, abs=1e-9), r.summary()
-    f, c, o = r.closest
-    assert f"  closest: {c} ({f}, {o}) fraction {fraction:.4f}" in r.summary().splitlines(), r.summary()
-    copies = [ln for ln in r.summary().splitlines() if ln.startswith("  COPY: ")]
-    assert sorted(copies) == sorted(f"  COPY: {cell} ({f}, {o}) fraction {fraction:.4f}" for o in orients), \
-        r.summary()
+    fr = fraction if isinstance(fraction, dict) else dict.fromkeys(terms, fraction)
+    want = {(t, cell, o) for t in terms for o in orients}
+    got = copies(r)
+    assert set(got) == want, r.summary()
+    for k in want:
+        assert got[k][0] == pytest.approx(fr[k[0]], abs=5e-5), r.summary()
+    for t in terms:
+        assert f": {cell} (" in closest(r, t) and f"fraction {fr[t]:.4f}" in closest(r, t), \
+            r.summary()
+
+
+def assert_passes(r, term, fraction):
+    """A pass (exit 0) with no COPY line, the term's closest at `fraction`."""
+    assert r.exit_code == 0 and r.ok and not r.flagged, r.summary()
+    assert not copies(r) and "COPY" not in r.summary(), r.summary()
+    assert f"fraction {fraction:.4f}" in closest(r, term), r.summary()
 
 
 def assert_cannot_run(r, cause):
@@ -67,62 +118,153 @@ def test_threshold_is_the_values_table():
 def test_identical_cell_flagged(tmp_path):
     r = scan(tmp_path, SHAPE, SHAPE)
     assert_copy(r, "KITCELL", 0.0, ["R0"])       # SHAPE is asymmetric: R0 alone matches
-    assert r.fraction == 0.0
+    assert "(diff 0.0000, poly 0.0000)" in closest(r, "devices"), r.summary()
+    assert "(diff 0.0000, poly 0.0000, li1 0.0000, met1 0.0000)" in closest(r, "four layers")
 
 
-def test_shifted_identical_cell_flagged(tmp_path):
-    # aligned by the lower-left of the bounding box: an offset copy is still a copy
-    moved = [((x0 + 5000, y0 - 700, x1 + 5000, y1 - 700), l) for (x0, y0, x1, y1), l in SHAPE]
-    r = scan(tmp_path, moved, SHAPE)
+def test_moved_copy_flagged(tmp_path):
+    r = scan(tmp_path, moved(SHAPE, 5000, -700), SHAPE)
     assert_copy(r, "KITCELL", 0.0, ["R0"])
+    assert "moved by (-5.000, 0.700) um" in closest(r, "devices"), r.summary()
 
 
-def test_mirrored_copy_flagged(tmp_path):
-    r = scan(tmp_path, mirror_y(SHAPE), SHAPE)
-    assert_copy(r, "KITCELL", 0.0, ["MY"])
-    # unmirrored, the two differ by far more than the threshold: the orientations matter
-    assert unmirrored_fraction(tmp_path, SHAPE, mirror_y(SHAPE)) > 3 * F
+@pytest.mark.parametrize("orient,shape", [("MY", mirror_y), ("MX", mirror_x),
+                                          ("R180", lambda s: mirror_x(mirror_y(s)))])
+def test_mirrored_and_rotated_copies_flagged(tmp_path, orient, shape):
+    r = scan(tmp_path, shape(SHAPE), SHAPE)
+    assert_copy(r, "KITCELL", 0.0, [orient])
+    # in R0 the two differ by far more than the threshold: the orientations matter
+    assert fraction_at(tmp_path, SHAPE, shape(SHAPE), (0, 0)) > 3 * F
 
 
-def unmirrored_fraction(tmp_path, a, b):
+def regions(tmp_path, rects):
+    """kitcopy's layer regions of a cell of rectangles."""
     import klayout.db as db
-    regs = []
-    for name, rects in (("A", a), ("B", b)):
-        ly = db.Layout()
-        ly.read(str(write(tmp_path / f"{name}.gds", name, rects)))
-        regs.append(kitcopy._normalise(kitcopy._layer_regions(ly, ly.top_cell())))
-    return kitcopy.xor_fraction(*regs)
+    ly = db.Layout()
+    ly.read(str(write(tmp_path / "regions.gds", "R", rects)))
+    return kitcopy._layer_regions(ly, ly.top_cell())
 
 
-def box(w):
-    """A 1000 nm tall met1 bar w nm wide: against the 1000 nm one, XOR/union = (1000 - w)/1000."""
-    return [((0, 0, w, 1000), MET1)]
+def fraction_at(tmp_path, a, b, offset):
+    """The four-layer fraction of b moved by offset onto a, in R0."""
+    import klayout.db as db
+    regs = [regions(tmp_path, a), regions(tmp_path, b)]
+    t = db.Trans(db.Vector(*offset))
+    return kitcopy.summed_fraction(kitcopy.layer_fractions(
+        {l: r.transformed(t) for l, r in regs[1].items()}, regs[0]))
+
+
+# ---------------------------------------------------------------- re-framed: new rails, same devices
+
+def reframed(rects, dy=680, width=3000):
+    """A cell's diff, tap and poly moved up by dy into a 4.08 um frame with new met1 rails
+    (0.48 um, centred on its edges) and new li1 strips: all it keeps are its devices."""
+    keep = [(b, l) for b, l in moved(rects, 0, dy) if l in (DIFF, TAP, POLY)]
+    return keep + [((0, -240, width, 240), MET1), ((0, 3840, width, 4320), MET1),
+                   ((100, 200, 270, 3900), LI1)]
+
+
+def test_reframed_copy_flagged_on_its_devices(tmp_path):
+    r = scan(tmp_path, reframed(SHAPE), SHAPE)
+    assert_copy(r, "KITCELL", 0.0, ["R0"], terms=("devices",))
+    assert "moved by (0.000, -0.680) um" in closest(r, "devices"), r.summary()
+    # the four layers summed: met1 and li1 are new, so that term alone would pass it
+    four = r.closest_summed.fraction
+    assert four > F and f"fraction {four:.4f}" in closest(r, "four layers"), r.summary()
+
+
+def test_copy_beside_a_stray_shape_flagged(tmp_path):
+    """A 30 x 30 nm poly speck 3 um below and left of the copy moves the lower-left corner
+    of every bounding box; the corners that coincide still find the copy's placement."""
+    mine = moved(SHAPE, 2000, 1000) + [((-1000, -2000, -970, -1970), POLY)]
+    r = scan(tmp_path, mine, SHAPE)
+    poly = 900 / (150 * 2900 + 900)                 # the speck over the poly union
+    union = sum(kitcopy.layer_fractions(*[regions(tmp_path, mine)] * 2)[l][1] for l in kitcopy.SUMMED)
+    assert_copy(r, "KITCELL", {"devices": poly, "four layers": 900 / union}, ["R0"])
+    assert "moved by (-2.000, -1.000) um" in closest(r, "devices"), r.summary()
+    assert fraction_at(tmp_path, SHAPE, mine, (1000, 2000)) > 3 * F   # bounding boxes aligned
+
+
+def test_tap_cell_copy_flagged_on_its_taps(tmp_path):
+    taps = [((0, 0, 3000, 480), MET1), ((0, 3600, 3000, 4080), MET1),
+            ((150, 300, 310, 900), TAP), ((150, 2900, 310, 3700), TAP), ((100, 0, 360, 1000), LI1)]
+    r = scan(tmp_path, reframed(taps), taps)
+    # the two taps are alike about their centre line: MY matches as well as R0
+    assert_copy(r, "KITCELL", 0.0, ["R0", "MY"], terms=("devices",))
+    assert "closest devices (tap, each layer)" in r.summary() and "(tap 0.0000)" in r.summary()
+
+
+def test_cell_without_devices_judged_on_four_layers(tmp_path):
+    rails = [((0, -240, 460, 240), MET1), ((0, 3840, 460, 4320), MET1)]
+    r = scan(tmp_path, rails, rails)
+    assert "  devices: none (no diff, tap or poly): judged on the four layers alone" in \
+        r.summary().splitlines(), r.summary()
+    assert_copy(r, "KITCELL", 0.0, ["R0", "MX", "MY", "R180"], terms=("four layers",))
+
+
+# ---------------------------------------------------------------- each term at its limit
+
+def box(w, layer=MET1):
+    """A 1000 nm tall bar w nm wide: against the 1000 nm one, XOR/union = (1000 - w)/1000."""
+    return [((0, 0, w, 1000), layer)]
 
 
 @pytest.mark.parametrize("mine,kit", [(901, 1000), (1000, 901)], ids=["smaller", "larger"])
-def test_just_inside_threshold_flagged(tmp_path, mine, kit):
-    r = scan(tmp_path, box(mine), box(kit))
+@pytest.mark.parametrize("layer,term", [(MET1, "four layers"), (POLY, "devices")],
+                         ids=["four_layers", "devices"])
+def test_just_inside_threshold_flagged(tmp_path, mine, kit, layer, term):
+    r = scan(tmp_path, box(mine, layer), box(kit, layer))
     # a bar is symmetric: every orientation is as close, and each is flagged
-    assert_copy(r, "KITCELL", 0.099, ["R0", "MX", "MY", "R180"])
+    terms = (term,) if term == "four layers" else ("devices", "four layers")
+    assert_copy(r, "KITCELL", 0.099, ["R0", "MX", "MY", "R180"], terms=terms)
 
 
 @pytest.mark.parametrize("mine,kit", [(899, 1000), (1000, 899)], ids=["smaller", "larger"])
-def test_just_outside_threshold_passes(tmp_path, mine, kit):
-    r = scan(tmp_path, box(mine), box(kit))
-    assert r.exit_code == 0 and not r.flagged, r.summary()
-    assert r.fraction == pytest.approx(0.101), r.summary()
-    assert "COPY" not in r.summary() and "fraction 0.1010" in r.summary(), r.summary()
+@pytest.mark.parametrize("layer,term", [(MET1, "four layers"), (POLY, "devices")],
+                         ids=["four_layers", "devices"])
+def test_just_outside_threshold_passes(tmp_path, mine, kit, layer, term):
+    r = scan(tmp_path, box(mine, layer), box(kit, layer))
+    assert_passes(r, term, 0.101)
+
+
+def devices_cell(wd, wp):
+    """diff and poly bars w nm wide (1000 nm tall, 2 um apart) and a met1 rail: against the
+    kit's 1000 nm bars with no met1, the four layers lie far past the threshold and the
+    devices fraction is the greater of (1000 - wd)/1000 and (1000 - wp)/1000."""
+    return [((0, 0, wd, 1000), DIFF), ((2000, 0, 2000 + wp, 1000), POLY),
+            ((0, 2000, 3000, 3000), MET1)]
+
+
+KIT_DEVICES = [((0, 0, 1000, 1000), DIFF), ((2000, 0, 3000, 1000), POLY)]
+
+
+@pytest.mark.parametrize("wd,wp,worse", [(901, 950, "diff"), (950, 901, "poly")])
+def test_devices_greatest_layer_judged(tmp_path, wd, wp, worse):
+    """Both layers inside: flagged at the greater fraction (0.099), never the lesser (0.05),
+    whichever layer is the worse."""
+    r = scan(tmp_path, devices_cell(wd, wp), KIT_DEVICES)
+    # the bars are alike about their centre line: MX matches as well as R0
+    assert_copy(r, "KITCELL", 0.099, ["R0", "MX"], terms=("devices",))
+    words = {"diff": "diff 0.0990, poly 0.0500", "poly": "diff 0.0500, poly 0.0990"}[worse]
+    assert f"({words})" in closest(r, "devices"), r.summary()
+
+
+@pytest.mark.parametrize("wd,wp", [(899, 1000), (1000, 899)], ids=["diff_past", "poly_past"])
+def test_devices_one_layer_past_passes(tmp_path, wd, wp):
+    """One device layer just past the threshold while the other is equal: no copy."""
+    r = scan(tmp_path, devices_cell(wd, wp), KIT_DEVICES)
+    assert_passes(r, "devices", 0.101)
 
 
 @pytest.mark.parametrize("order", ["mine_first", "kit_first"])
-def test_fraction_summed_over_layers(tmp_path, order):
-    # 1000x1000 on each of the four layers, one layer 40% short: XOR 400k over union 4000k
-    full = [((0, 0, 1000, 1000), l) for l in (DIFF, POLY, LI1, MET1)]
-    short = full[:3] + [((0, 0, 600, 1000), MET1)]
+def test_four_layers_summed(tmp_path, order):
+    # li1 and met1 1000 x 1000 each, met1 20% short: XOR 200k over union 2000k; no devices
+    full = [((0, 0, 1000, 1000), LI1), ((0, 0, 1000, 1000), MET1)]
+    short = full[:1] + [((0, 0, 800, 1000), MET1)]
     a, b = (full, short) if order == "mine_first" else (short, full)
     r = scan(tmp_path, a, b)
-    assert r.fraction == pytest.approx(0.1), r.summary()
-    assert r.exit_code == 0 and not r.flagged, r.summary()      # 0.1 is not below 0.1
+    assert r.closest_summed.fraction == pytest.approx(0.1), r.summary()
+    assert_passes(r, "four layers", 0.1)      # 0.1 is not below 0.1
 
 
 def test_closest_is_the_least_fraction(tmp_path):
@@ -137,8 +279,10 @@ def test_closest_is_the_least_fraction(tmp_path):
         lib.write_gds(str(d / "kit" / "k.gds"))
         gds = write(d / "MINE.gds", "MINE", box(1000))
         r = kitcopy.run(gds, "MINE", kit_dirs=[d / "kit"], workdir=d / "runs")
-        assert_copy(r, "NEAR", 0.05, ["R0", "MX", "MY", "R180"])
+        assert_copy(r, "NEAR", 0.05, ["R0", "MX", "MY", "R180"], terms=("four layers",))
 
+
+# ---------------------------------------------------------------- the bounds that rule cells out
 
 def test_area_bound_never_rules_out_a_copy():
     # sum min / sum max from exact areas, and with looser bounds on either side
@@ -150,6 +294,95 @@ def test_area_bound_never_rules_out_a_copy():
     assert kitcopy.area_bound([1, 2, 3, 4], [4, 3, 2, 1], [4, 3, 2, 1]) == \
         kitcopy.area_bound([4, 3, 2, 1], [1, 2, 3, 4], [1, 2, 3, 4]) == pytest.approx(6 / 14)
 
+
+def test_device_bound_is_the_greatest_layer():
+    # per layer 1 - min/max: 0.5 and 0.2; the bound is the greater, in either layer order
+    assert kitcopy.device_bound([100, 50], [50, 40], [50, 40]) == pytest.approx(0.5)
+    assert kitcopy.device_bound([50, 100], [40, 50], [40, 50]) == pytest.approx(0.5)
+    # the kit's area known only within [lo, hi]: the bound holds for every area in it
+    assert kitcopy.device_bound([100], [120], [80]) == 0.0
+    assert kitcopy.device_bound([100], [60], [60]) == pytest.approx(0.4)
+
+
+def kit_file(tmp_path, cells):
+    lib = gdstk.Library("k", unit=1e-6, precision=1e-9)
+    for name, rects in cells:
+        c = lib.new_cell(name)
+        for (x0, y0, x1, y1), (ln, dt) in rects:
+            c.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln,
+                                  datatype=dt))
+    (tmp_path / "kit").mkdir()
+    lib.write_gds(str(tmp_path / "kit" / "k.gds"))
+    return tmp_path / "kit"
+
+
+@pytest.mark.parametrize("copy_at", ["first", "last"])
+def test_copy_among_many_kit_cells_flagged(tmp_path, copy_at):
+    """More kit cells than the scan measures exactly (EXACT_AREAS) or XORs (ALWAYS_COMPARE):
+    the copy has the greatest area bound and must be taken first, wherever it sits in the
+    kit file; the others, 0.2 to 0.7 away, are ruled out by their bounds."""
+    n = kitcopy.EXACT_AREAS + 5
+    cells = [(f"D{k:02d}", box(300 + 500 * k // n)) for k in range(n)]
+    cells = [("COPY", box(1000))] + cells if copy_at == "first" else cells + [("COPY", box(1000))]
+    kit = kit_file(tmp_path, cells)
+    gds = write(tmp_path / "MINE.gds", "MINE", box(1000))
+    r = kitcopy.run(gds, "MINE", kit_dirs=[kit], workdir=tmp_path / "runs")
+    assert r.n_cells == n + 1 and r.n_xor < r.n_cells, r.summary()
+    assert f"{n + 1} kit cells in 1 GDS files: {n + 1 - r.n_xor} ruled out by their layer " \
+           f"areas, {r.n_xor} XORed" in r.summary(), r.summary()
+    assert_copy(r, "COPY", 0.0, ["R0", "MX", "MY", "R180"], terms=("four layers",))
+
+
+@pytest.mark.parametrize("own,child", [(300_000, 100_000), (100_000, 300_000)],
+                         ids=["own_larger", "child_larger"])
+@pytest.mark.parametrize("pitch", [2000, 500], ids=["apart", "overlapping"])
+def test_area_bounds_of_a_hierarchy(own, child, pitch):
+    """Per layer, the upper bound sums every shape over the instances; the lower bound is
+    the greater of the largest single part and the parts summed less the area their boxes
+    cover twice. Two 1000 nm tall children 2000 nm apart do not overlap (the bound is the
+    exact area); 500 nm apart they overlap by 500 nm times their width."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    li = ly.layer(*MET1)
+    c = ly.create_cell("CHILD")
+    c.shapes(li).insert(db.Box(0, 0, child // 1000, 1000))
+    p = ly.create_cell("PARENT")
+    p.shapes(li).insert(db.Box(0, 0, own // 1000, 1000))
+    p.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(0, 5000)), db.Vector(0, pitch),
+                              db.Vector(0, 0), 2, 1))          # two children
+    hi, lo = kitcopy._area_bounds(ly)[p.cell_index()]
+    k = list(kitcopy.LAYERS).index("met1")
+    exact = kitcopy._layer_regions(ly, p)["met1"].area()
+    assert hi[k] == pytest.approx(own + 2 * child)
+    overlap = 0 if pitch >= 1000 else (1000 - pitch) * (child // 1000)
+    assert lo[k] == pytest.approx(max(own, child, own + 2 * child - overlap))
+    assert lo[k] <= exact <= hi[k]
+    assert [hi[j] for j in range(len(hi)) if j != k] == [0] * (len(hi) - 1)
+
+
+@pytest.mark.parametrize("w,flagged", [(901, True), (899, False)], ids=["inside", "past"])
+def test_prefilter_limit_behind_many_area_alike_cells(tmp_path, w, flagged):
+    """More area-alike kit cells (area bound 1, far in shape) than the scan measures exactly,
+    ranked ahead of a bar whose bound is just above or just below 1 - threshold (for a bar
+    against the 1000 nm square the bound is w/1000 and the XOR fraction 1 - w/1000). Just
+    above, the bar is still measured and XORed, and flagged at 0.099; just below it may be
+    ruled out by its bound alone, and its fraction 0.101 would not flag it anyway."""
+    n = kitcopy.EXACT_AREAS + 5
+    cells = [(f"ALIKE{k:02d}", [((0, 0, 500, 1000), MET1),      # two halves, apart: 1e6 nm2
+                                ((2000 + 10 * k, 0, 2500 + 10 * k, 1000), MET1)])
+             for k in range(n)] + [("NEAR", box(w))]
+    kit = kit_file(tmp_path, cells)
+    gds = write(tmp_path / "MINE.gds", "MINE", box(1000))
+    r = kitcopy.run(gds, "MINE", kit_dirs=[kit], workdir=tmp_path / "runs")
+    assert r.cannot_run is None and r.n_cells == n + 1, r.summary()
+    assert r.n_xor == n + (1 if flagged else 0), r.summary()
+    assert r.ok != flagged, r.summary()
+    if flagged:
+        assert r.closest_summed.cell == "NEAR" and r.closest_summed.fraction == pytest.approx(0.099)
+
+
+# ---------------------------------------------------------------- bad inputs
 
 def test_garbled_gds_fails(tmp_path):
     bad = tmp_path / "MINE.gds"
@@ -187,20 +420,6 @@ def test_missing_top_cell_fails(tmp_path):
     assert kitcopy.run(gds, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs").exit_code == 1
 
 
-# ---------------------------------------------------------------- each orientation, each input
-
-def mirror_x(rects, height=4080):
-    return [((x0, height - y1, x1, height - y0), l) for (x0, y0, x1, y1), l in rects]
-
-
-@pytest.mark.parametrize("orient,shape", [("MX", lambda s: mirror_x(s)),
-                                          ("R180", lambda s: mirror_x(mirror_y(s)))])
-def test_mirrored_about_x_and_rotated_copies_flagged(tmp_path, orient, shape):
-    r = scan(tmp_path, shape(SHAPE), SHAPE)
-    assert_copy(r, "KITCELL", 0.0, [orient])
-    assert unmirrored_fraction(tmp_path, SHAPE, shape(SHAPE)) > 3 * F
-
-
 def test_missing_gds_fails(tmp_path):
     write(tmp_path / "kit" / "k.gds", "KITCELL", SHAPE)
     r = kitcopy.run(tmp_path / "absent.gds", "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
@@ -213,69 +432,60 @@ def test_cell_empty_on_the_four_layers_fails(tmp_path):
     assert_cannot_run(r, "MINE has no shape on diff, poly, li1 or met1")
 
 
-# ---------------------------------------------------------------- the greatest bounds first
+# ---------------------------------------------------------------- the kit's own cells, re-framed
 
-@pytest.mark.parametrize("copy_at", ["first", "last"])
-def test_copy_among_many_kit_cells_flagged(tmp_path, copy_at):
-    """More kit cells than the scan measures exactly (EXACT_AREAS) or XORs (ALWAYS_COMPARE):
-    the copy has the greatest area bound and must be taken first, wherever it sits in the
-    kit file; the others, 0.2 to 0.7 away, are ruled out by their bounds."""
-    n = kitcopy.EXACT_AREAS + 5
-    lib = gdstk.Library("k", unit=1e-6, precision=1e-9)
-    cells = [(f"D{k:02d}", 300 + 500 * k // n) for k in range(n)]
-    cells = [("COPY", 1000)] + cells if copy_at == "first" else cells + [("COPY", 1000)]
-    for name, w in cells:
-        lib.new_cell(name).add(gdstk.rectangle((0, 0), (w / 1000, 1), layer=68, datatype=20))
-    (tmp_path / "kit").mkdir()
-    lib.write_gds(str(tmp_path / "kit" / "k.gds"))
-    gds = write(tmp_path / "MINE.gds", "MINE", box(1000))
-    r = kitcopy.run(gds, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
-    assert r.n_cells == n + 1 and r.n_xor < r.n_cells, r.summary()
-    assert_copy(r, "COPY", 0.0, ["R0", "MX", "MY", "R180"])
-
-
-@pytest.mark.parametrize("own,child", [(300_000, 100_000), (100_000, 300_000)],
-                         ids=["own_larger", "child_larger"])
-def test_area_bounds_of_a_hierarchy(own, child):
-    """Per layer, the upper bound sums every shape over the instances and the lower bound is
-    the greatest single part (own shapes or one child), whichever of the two is larger."""
+def reframe_kit_cell(path, kit_lib, kit_cell, name, dy, mirror=False, new_li1=False):
+    """A kit cell flattened, moved up by dy nm (or mirrored about x into the frame), its met1
+    replaced by two 0.48 um rails of a 4.08 um frame as wide as the cell rounded up to the
+    0.46 um site, with a new boundary (and, new_li1, its li1 replaced by two strips)."""
     import klayout.db as db
+    src = db.Layout()
+    src.read(str(kit_lib))
     ly = db.Layout()
-    ly.dbu = 0.001
-    li = ly.layer(*MET1)
-    c = ly.create_cell("CHILD")
-    c.shapes(li).insert(db.Box(0, 0, child // 1000, 1000))
-    p = ly.create_cell("PARENT")
-    p.shapes(li).insert(db.Box(0, 0, own // 1000, 1000))
-    p.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(0, 5000)), db.Vector(0, 2000),
-                              db.Vector(0, 0), 2, 1))          # two children, apart
-    hi, lo = kitcopy._area_bounds(ly)[p.cell_index()]
-    k = list(kitcopy.LAYERS).index("met1")
-    assert hi[k] == pytest.approx(own + 2 * child)
-    assert lo[k] == pytest.approx(max(own, child))
-    assert [hi[j] for j in range(4) if j != k] == [0, 0, 0]
+    ly.dbu = src.dbu
+    top, tmp = ly.create_cell(name), ly.create_cell("kit_tmp")
+    tmp.copy_tree(src.cell(kit_cell))
+    width = -(-src.cell(kit_cell).bbox().width() // 460) * 460
+    t = db.Trans(db.Trans.M0, db.Vector(0, 4080 - dy)) if mirror else db.Trans(db.Vector(0, dy))
+    top.insert(db.CellInstArray(tmp.cell_index(), t))
+    top.flatten(True)
+    for layer, boxes in ((MET1, [(0, -240, width, 240), (0, 3840, width, 4320)]),
+                         ((235, 4), [(0, 0, width, 4080)]),
+                         (LI1, [(0, -85, width, 85), (0, 3995, width, 4165)] if new_li1 else None)):
+        if boxes is None:
+            continue
+        s = top.shapes(ly.layer(*layer))
+        s.clear()
+        for b in boxes:
+            s.insert(db.Box(*b))
+    ly.write(str(path))
+    return path
 
 
-@pytest.mark.parametrize("w,flagged", [(901, True), (899, False)], ids=["inside", "past"])
-def test_prefilter_limit_behind_many_area_alike_cells(tmp_path, w, flagged):
-    """More area-alike kit cells (area bound 1, far in shape) than the scan measures exactly,
-    ranked ahead of a bar whose bound is just above or just below 1 - threshold (for a bar
-    against the 1000 nm square the bound is w/1000 and the XOR fraction 1 - w/1000). Just
-    above, the bar is still measured and XORed, and flagged at 0.099; just below it may be
-    ruled out by its bound alone, and its fraction 0.101 would not flag it anyway."""
-    n = kitcopy.EXACT_AREAS + 5
-    lib = gdstk.Library("k", unit=1e-6, precision=1e-9)
-    for k in range(n):                       # two 500 x 1000 nm halves, apart: area 1e6 nm2
-        c = lib.new_cell(f"ALIKE{k:02d}")
-        c.add(gdstk.rectangle((0, 0), (0.5, 1), layer=68, datatype=20),
-              gdstk.rectangle((2 + 0.01 * k, 0), (2.5 + 0.01 * k, 1), layer=68, datatype=20))
-    lib.new_cell("NEAR").add(gdstk.rectangle((0, 0), (w / 1000, 1), layer=68, datatype=20))
-    (tmp_path / "kit").mkdir()
-    lib.write_gds(str(tmp_path / "kit" / "k.gds"))
-    gds = write(tmp_path / "MINE.gds", "MINE", box(1000))
-    r = kitcopy.run(gds, "MINE", kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
-    assert r.cannot_run is None and r.n_cells == n + 1, r.summary()
-    assert r.n_xor == n + (1 if flagged else 0), r.summary()
-    assert r.ok != flagged, r.summary()
-    if flagged:
-        assert r.closest[1] == "NEAR" and r.fraction == pytest.approx(0.099), r.summary()
+KIT_CELLS = [  # kit library (under PDK_ROOT), kit cell, dy, mirrored, new li1
+    ("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", "sky130_fd_sc_hd__inv_2", 680, False, False),
+    ("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", "sky130_fd_sc_hd__maj3_1", 680, False, False),
+    ("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", "sky130_fd_sc_hd__dfxtp_1", 340, True, True),
+    ("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", "sky130_fd_sc_hd__tapvpwrvgnd_1", 0, False, False),
+    ("sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds", "sky130_fd_sc_hdll__nand2_1", 1000, False, True),
+]
+
+
+def test_reframed_kit_cells_flagged_own_cell_passes(tmp_path):
+    """Each kit cell moved into the 4.08 um frame with new met1 rails (some mirrored, some
+    with new li1 too) fails, naming the kit cell as copied on its devices; the built INV_2
+    passes the same gate in the same test."""
+    from uvkeep.template import pdk_root
+    missed = []
+    for lib, cell, dy, mirror, new_li1 in KIT_CELLS:
+        gds = reframe_kit_cell(tmp_path / f"{cell}.gds", pdk_root() / lib, cell, "REFRAMED",
+                               dy, mirror, new_li1)
+        r = kitcopy.run(gds, "REFRAMED", workdir=tmp_path / "runs")
+        orient = "MX" if mirror else "R0"
+        if r.exit_code != 1 or ("devices", cell, orient) not in copies(r):
+            missed.append(r.summary())
+        elif copies(r)[("devices", cell, orient)][0] != 0.0:
+            missed.append(r.summary())
+    assert not missed, "\n".join(missed)
+    r = kitcopy.run(built("gds", "INV_2.gds"), "INV_2", workdir=tmp_path / "runs")
+    assert r.exit_code == 0 and not copies(r), r.summary()

@@ -1,11 +1,23 @@
-"""Kit-copy check (uvkeep library specification, section 3.4): a KLayout XOR of diff,
-poly, li1 and met1 of a cell against every kit cell under PDK_ROOT.
+"""Kit-copy check (uvkeep library specification, section 3.4): a KLayout XOR of a cell
+against every kit cell under PDK_ROOT finds no kit cell equal to it.
 
-Metric: XOR area over union area, each summed over the four layers (flattened), with the
-two cells aligned by the lower-left corner of the bounding box of those layers, the
-checked cell taken in orientations R0, MX, MY and R180. A fraction below the values
-table's consistency.kit_copy_xor_fraction flags a copy. A GDS that cannot be read, or a
-kit folder with no GDS, fails the check.
+Two terms, each a copy when its fraction lies below the values table's
+consistency.kit_copy_xor_fraction:
+- devices: XOR area over union area on each of diff, tap and poly that the cell draws, the
+  greatest of them judged, so that every one must match. A cell whose transistors (or, for a
+  tap cell, taps) are a kit cell's is a copy whatever its li1, met1, rails or frame: a kit
+  cell moved into the 4.08 um frame with new met1 rails keeps them. A cell that draws none
+  of the three (a filler) has no devices and is judged on the four layers alone;
+- four layers: XOR area over union area, each summed over diff, poly, li1 and met1 (the
+  measure section 3.4 names).
+Placement: the checked cell in orientations R0, MX, MY and R180, each moved onto the kit
+cell by the offsets at which most corners of their polygons coincide (each pair of corners
+of one kind on one layer votes for the offset between them) and by the offset that aligns
+the lower-left corners of their bounding boxes; each term takes its least fraction over
+those placements. Every kit cell is compared: one whose layer areas alone keep both terms
+at or above the threshold at any placement (area_bound, device_bound) is ruled out without
+an XOR, the others are XORed. A GDS that cannot be read, or a kit folder with no GDS, fails
+the check.
 """
 
 import os
@@ -15,12 +27,17 @@ from pathlib import Path
 
 from uvkeep.signoff import CannotRun, Verdict, read_layout, run_dir, tidies_run_folders
 
-LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
+SUMMED = ("diff", "poly", "li1", "met1")     # section 3.4: the fraction summed over these
+DEVICES = ("diff", "tap", "poly")            # the devices: transistors, and a tap cell's taps
 DBU_UM = 0.001          # every region is brought to 1 nm before comparing
-# Beyond those the area bound keeps, the most area-alike kit cells are measured too, so
-# that the report names a closest cell.
-EXACT_AREAS = 50        # flattened areas of this many cells, ranked by the cheap bound
-ALWAYS_COMPARE = 5      # XOR of this many cells, ranked by the exact bound
+# Beyond those the area bounds keep, the most area-alike kit cells of each term are measured
+# too, so that the report names a closest cell for each.
+EXACT_AREAS = 50        # flattened areas of this many cells per term, ranked by the cheap bound
+ALWAYS_COMPARE = 5      # XOR of this many cells per term, ranked by the exact bound
+VOTED_PLACEMENTS = 3    # offsets with the most coinciding corners, per term and orientation
+ORIENTATIONS = ("R0", "MX", "MY", "R180")
+ROUNDING = 1e-6         # relative widening of the area bounds (see _term_bounds)
 
 
 def _db():
@@ -96,57 +113,134 @@ def _read(path, scratch):
 
 
 def _layer_regions(ly, cell):
-    """Flattened regions of the four layers at 1 nm."""
+    """{layer name: flattened, merged region at 1 nm} for every layer of LAYERS."""
     db = _db()
     mag = db.ICplxTrans(ly.dbu / DBU_UM)
-    regs = []
-    for ln, dt in LAYERS.values():
+    regs = {}
+    for name, (ln, dt) in LAYERS.items():
         li = ly.find_layer(ln, dt)
         r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
-        regs.append(r.transformed(mag) if mag != db.ICplxTrans() else r)
+        regs[name] = (r.transformed(mag) if mag != db.ICplxTrans() else r).merged()
     return regs
 
 
-def _normalise(regs):
-    """Shift the regions so the lower-left of their joint bounding box is the origin."""
+def _bbox_origin(regs, layers):
+    """The lower-left corner of the joint bounding box of `layers` (None when all are empty)."""
     db = _db()
     box = db.Box()
-    for r in regs:
-        box += r.bbox()
-    if box.empty():
-        return regs
-    t = db.Trans(-box.left, -box.bottom)
-    return [r.transformed(t) for r in regs]
+    for l in layers:
+        box += regs[l].bbox()
+    return None if box.empty() else (box.left, box.bottom)
 
 
-def xor_fraction(a, b):
-    """Summed XOR area over summed union area of two lists of regions (already aligned)."""
-    x = sum((ra ^ rb).area() for ra, rb in zip(a, b))
-    u = sum((ra + rb).merged().area() for ra, rb in zip(a, b))
+def layer_fractions(mine, kit):
+    """{layer: (XOR area, union area)} of two aligned region maps, for every layer."""
+    return {l: ((mine[l] ^ kit[l]).area(), (mine[l] + kit[l]).merged().area()) for l in LAYERS}
+
+
+def summed_fraction(parts, layers=SUMMED):
+    """XOR over union, each summed over `layers`."""
+    u = sum(parts[l][1] for l in layers)
     if u == 0:
-        raise CannotRun("both cells are empty on diff, poly, li1 and met1")
-    return x / u
+        raise CannotRun(f"both cells are empty on {', '.join(layers)}")
+    return sum(parts[l][0] for l in layers) / u
+
+
+def device_fraction(parts, layers):
+    """The greatest per-layer XOR over union among `layers`: a copy of the devices must
+    match on each of them."""
+    return max(parts[l][0] / parts[l][1] if parts[l][1] else 0.0 for l in layers)
+
+
+def device_layers(areas):
+    """The layers the devices term judges for a cell with these areas: those of DEVICES
+    that it draws (none: no device to copy)."""
+    return tuple(l for l in DEVICES if areas[l] > 0)
 
 
 def area_bound(a, k_hi, k_lo):
     """Upper bound of sum_l min(A_l, K_l) / sum_l max(A_l, K_l) from bounds k_lo <= K <= k_hi.
 
-    XOR/union = 1 - sum(I)/sum(U), with I_l <= min(A_l, K_l) and U_l >= max(A_l, K_l),
-    so XOR/union >= 1 - bound: a pair whose bound is at most 1 - f cannot fall below f
-    and needs no XOR (the prefilter that makes the scan fast; it skips no copy).
+    XOR/union = 1 - sum(I)/sum(U), with I_l <= min(A_l, K_l) and U_l >= max(A_l, K_l)
+    at any placement, so XOR/union >= 1 - bound: a pair whose bound is at most 1 - f cannot
+    fall below f and needs no XOR (the prefilter that makes the scan fast; it skips no copy).
     """
     hi = sum(min(x, y) for x, y in zip(a, k_hi))
     lo = sum(max(x, y) for x, y in zip(a, k_lo))
     return hi / lo if lo else 0.0
 
 
+def device_bound(a, k_hi, k_lo):
+    """Lower bound of the devices term (the greatest per-layer fraction) over the layers
+    given: each layer's fraction is at least 1 - area_bound of that layer alone."""
+    return max(1 - area_bound([x], [h], [l]) for x, h, l in zip(a, k_hi, k_lo))
+
+
+def _corners(reg):
+    """{corner kind: N x 2 int array} of the corners of a merged region's polygons; the
+    kind is the pair of directions of the edges meeting there (the inside lies on the same
+    side of every contour, so a corner and its copy are of one kind)."""
+    import numpy as np
+    out = {}
+    for poly in reg.each():
+        contours = [list(poly.each_point_hull())]
+        contours += [list(poly.each_point_hole(h)) for h in range(poly.holes())]
+        for pts in contours:
+            n = len(pts)
+            for i, p in enumerate(pts):
+                a, b = pts[i - 1], pts[(i + 1) % n]
+                kind = ((p.x > a.x) - (p.x < a.x), (p.y > a.y) - (p.y < a.y),
+                        (b.x > p.x) - (b.x < p.x), (b.y > p.y) - (b.y < p.y))
+                out.setdefault(kind, []).append((p.x, p.y))
+    return {k: np.array(v, dtype=np.int64) for k, v in out.items()}
+
+
+def voted_offsets(mine, kit, layers, most=VOTED_PLACEMENTS):
+    """The offsets (dx, dy) that move the most corners of `mine` onto corners of the same
+    kind and layer of `kit`, most votes first (ties in offset order)."""
+    import numpy as np
+    diffs = []
+    for l in layers:
+        cm, ck = mine[l], kit[l]
+        for kind, pm in cm.items():
+            pk = ck.get(kind)
+            if pk is not None:
+                diffs.append((pk[:, None, :] - pm[None, :, :]).reshape(-1, 2))
+    if not diffs:
+        return []
+    offsets, votes = np.unique(np.concatenate(diffs), axis=0, return_counts=True)
+    order = np.lexsort((offsets[:, 1], offsets[:, 0], -votes))[:most]
+    return [(int(offsets[i, 0]), int(offsets[i, 1])) for i in order]
+
+
+@dataclass
+class Match:
+    """A kit cell at one placement: the checked cell in `orient`, moved by `offset` nm."""
+    fraction: float
+    path: str
+    cell: str
+    orient: str
+    offset: tuple
+    parts: dict          # {layer: (XOR area, union area)}
+
+    def where(self):
+        dx, dy = self.offset
+        return (f"{self.cell} ({_show(self.path)}, {self.orient}, moved by "
+                f"({dx / 1000:.3f}, {dy / 1000:.3f}) um)")
+
+    def layers(self, names):
+        return ", ".join(f"{l} {self.parts[l][0] / self.parts[l][1]:.4f}" if self.parts[l][1]
+                         else f"{l} empty" for l in names)
+
+
 @dataclass
 class KitCopyResult(Verdict):
     top: str
     threshold: float
-    fraction: float | None = None          # the closest kit cell's XOR fraction
-    closest: tuple | None = None           # (GDS file, cell, orientation)
-    flagged: list = field(default_factory=list)   # (fraction, file, cell, orientation) below threshold
+    devices: tuple = ()                    # the layers the devices term judges
+    closest_devices: Match | None = None   # least devices fraction
+    closest_summed: Match | None = None    # least four-layer fraction
+    flagged: list = field(default_factory=list)   # (term, Match) below threshold
     n_files: int = 0
     n_cells: int = 0
     n_xor: int = 0                         # kit cells XORed (the others ruled out by area)
@@ -156,19 +250,30 @@ class KitCopyResult(Verdict):
 
     @property
     def ok(self):
-        return self.cannot_run is None and not self.flagged and self.fraction is not None
+        return self.cannot_run is None and not self.flagged and self.closest_summed is not None
 
     def summary(self):
         head = f"kit copy {self.top}: {self.verdict_word}"
         if self.cannot_run:
             return f"{head}: {self.cannot_run}"
-        lines = [head + f", threshold {self.threshold}, {self.n_cells} kit cells in {self.n_files} "
-                 f"GDS files, {self.n_xor} XORed, {self.wall_s:.1f} s"]
-        if self.closest:
-            f, c, o = self.closest
-            lines.append(f"  closest: {c} ({_show(f)}, {o}) fraction {self.fraction:.4f}")
-        for fr, f, c, o in self.flagged[:10]:
-            lines.append(f"  COPY: {c} ({_show(f)}, {o}) fraction {fr:.4f}")
+        lines = [head + f", threshold {self.threshold}, {self.n_cells} kit cells in "
+                 f"{self.n_files} GDS files: {self.n_cells - self.n_xor} ruled out by their "
+                 f"layer areas, {self.n_xor} XORed, {self.wall_s:.1f} s"]
+        dev = ", ".join(self.devices)
+        if not self.devices:
+            lines.append("  devices: none (no diff, tap or poly): judged on the four layers alone")
+        elif self.closest_devices:
+            m = self.closest_devices
+            lines.append(f"  closest devices ({dev}, each layer): {m.where()} "
+                         f"fraction {m.fraction:.4f} ({m.layers(self.devices)})")
+        if self.closest_summed:
+            m = self.closest_summed
+            lines.append(f"  closest four layers ({', '.join(SUMMED)}, summed): {m.where()} "
+                         f"fraction {m.fraction:.4f} ({m.layers(SUMMED)})")
+        for term, m in self.flagged[:10]:
+            names = self.devices if term == "devices" else SUMMED
+            lines.append(f"  COPY ({term}): {m.where()} fraction {m.fraction:.4f} "
+                         f"({m.layers(names)})")
         lines += [f"  note: {n}" for n in self.notes]
         return "\n".join(lines)
 
@@ -192,42 +297,118 @@ def run(gds: Path, top: str, kit_dirs=None, threshold=None, workdir=None) -> Kit
 
 
 def _area_bounds(kly):
-    """Per cell of a layout: (upper, lower) bounds of its four flattened layer areas in
-    nm2, from one bottom-up pass: the unmerged shape area summed over instances is at least
-    the merged area; the largest merged part (own shapes, or one child) is at most it."""
+    """Per cell of a layout: (upper, lower) bounds of its flattened layer areas (LAYERS'
+    order) in nm2, from one bottom-up pass. Upper: the unmerged shape area summed over
+    instances. Lower: the greater of the largest merged part (own shapes, or one child) and
+    the parts' lower bounds summed less the area their boxes cover more than once (each
+    part lies inside its box, so the parts overlap by no more than the boxes do)."""
     db = _db()
     s2 = (kly.dbu / DBU_UM) ** 2
     idx = [kly.find_layer(ln, dt) for ln, dt in LAYERS.values()]
     bounds = {}
     for ci in kly.each_cell_bottom_up():
         c = kly.cell(ci)
+        own = [db.Region() if li is None else db.Region(c.shapes(li)) for li in idx]
         hi, lo = [], []
-        for li in idx:
-            own = db.Region() if li is None else db.Region(c.shapes(li))
-            own.merged_semantics = False
-            hi.append(own.area() * s2)
-            own.merged_semantics = True
-            lo.append(own.area() * s2)
+        for r in own:
+            r.merged_semantics = False
+            hi.append(r.area() * s2)
+            r.merged_semantics = True
+            lo.append(r.area() * s2)
+        biggest, summed = list(lo), list(lo)
+        boxes = [r.merged() for r in own] if c.child_instances() else []
         for inst in c.each_inst():
             m2 = inst.cplx_trans.mag ** 2
             n = inst.na * inst.nb if inst.is_regular_array() else 1
             ch, cl = bounds[inst.cell_index]
-            hi = [x + n * m2 * y for x, y in zip(hi, ch)]
-            lo = [max(x, m2 * y) for x, y in zip(lo, cl)]
+            child = kly.cell(inst.cell_index)
+            trans = None
+            for k, li in enumerate(idx):
+                hi[k] += n * m2 * ch[k]
+                if cl[k] > 0:
+                    biggest[k] = max(biggest[k], m2 * cl[k])
+                    summed[k] += n * m2 * cl[k]
+                    trans = trans or list(inst.cell_inst.each_cplx_trans())
+                    box = child.bbox_per_layer(li)
+                    for t in trans:
+                        boxes[k].insert(box.transformed(t))
+        for k, b in enumerate(boxes):
+            lo[k] = biggest[k]
+            if summed[k] > biggest[k]:
+                b.merged_semantics = False
+                total = b.area()
+                b.merged_semantics = True
+                lo[k] = max(lo[k], summed[k] - (total - b.area()) * s2)
         bounds[ci] = (hi, lo)
     return bounds
+
+
+def _term_bounds(areas, devices, hi, lo):
+    """(devices, four layers) lower bounds of a kit cell's fractions at any placement, from
+    its area bounds; the devices bound is 1 when the term judges no layer. The area bounds
+    are widened by ROUNDING first: flattening moves off-grid and angled vertices by up to a
+    nanometre, which changes a kit cell's area by a few nm2."""
+    hi = [h * (1 + ROUNDING) + 1 for h in hi]
+    lo = [max(0.0, l * (1 - ROUNDING) - 1) for l in lo]
+    pick = lambda names, v: [v[list(LAYERS).index(l)] for l in names]   # noqa: E731
+    a = [areas[l] for l in LAYERS]
+    dev = device_bound(pick(devices, a), pick(devices, hi), pick(devices, lo)) if devices else 1.0
+    return dev, 1 - area_bound(pick(SUMMED, a), pick(SUMMED, hi), pick(SUMMED, lo))
+
+
+def _kept(cands, f, per_term, devices):
+    """The candidates either of whose bounds (items 0 and 1) is below f, and the `per_term`
+    lowest of each bound (of the four-layer one alone when no device is judged)."""
+    keep = {id(c): c for c in cands if c[0] < f or c[1] < f}
+    for k in (0, 1) if devices else (1,):
+        for c in sorted(cands, key=lambda c: c[k])[:per_term]:
+            keep.setdefault(id(c), c)
+    return list(keep.values())
+
+
+def _placements(mine, kit, devices):
+    """Offsets to try for one orientation of the checked cell against a kit cell."""
+    offs = []
+    for layers in ((devices,) if devices else ()) + (SUMMED,):
+        offs += voted_offsets(mine["corners"], kit["corners"], layers)
+        a, b = _bbox_origin(mine["regs"], layers), _bbox_origin(kit["regs"], layers)
+        if a and b:
+            offs.append((b[0] - a[0], b[1] - a[1]))
+    return list(dict.fromkeys(offs))
+
+
+def _compare(mine_o, kit_regs, path, name, devices, best):
+    """XOR one kit cell against each orientation of the checked cell at its placements;
+    best[(term, file, cell, orientation)] keeps the least fraction found."""
+    db = _db()
+    kit = {"regs": kit_regs, "corners": {l: _corners(r) for l, r in kit_regs.items()}}
+    for o, mine in mine_o.items():
+        for off in _placements(mine, kit, devices):
+            t = db.Trans(db.Vector(*off))
+            parts = layer_fractions({l: r.transformed(t) for l, r in mine["regs"].items()},
+                                    kit_regs)
+            terms = [("four layers", summed_fraction(parts))]
+            if devices:
+                terms.insert(0, ("devices", device_fraction(parts, devices)))
+            for term, fr in terms:
+                key = (term, str(path), name, o)
+                if key not in best or fr < best[key].fraction:
+                    best[key] = Match(fr, str(path), name, o, off, parts)
 
 
 def _scan(gds, top, kit_dirs, f, res, workdir):
     db = _db()
     ly, top_cell = read_layout(gds, top)
     mine = _layer_regions(ly, top_cell)
-    areas = [r.area() for r in mine]
-    if sum(areas) == 0:
+    areas = {l: r.area() for l, r in mine.items()}
+    if sum(areas[l] for l in SUMMED) == 0:
         raise CannotRun(f"{top} has no shape on diff, poly, li1 or met1")
-    orients = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
-    mine_o = {o: _normalise([r.transformed(t) for r in mine])
-              for o, t in orients.items()}
+    res.devices = devices = device_layers(areas)
+    trans = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+    mine_o = {}
+    for o in ORIENTATIONS:
+        regs = {l: r.transformed(trans[o]) for l, r in mine.items()}
+        mine_o[o] = {"regs": regs, "corners": {l: _corners(r) for l, r in regs.items()}}
 
     dirs = kit_folders() if kit_dirs is None else [Path(d) for d in kit_dirs]
     files = [p for d in dirs for p in gds_files(d)]
@@ -238,7 +419,7 @@ def _scan(gds, top, kit_dirs, f, res, workdir):
         folder = folder or run_dir("kitcopy", top, workdir)
         return folder
 
-    candidates = []          # (bound, file, layout, cell index)
+    cands = []          # (devices bound, four-layer bound, file, layout, cell index)
     for path in files:
         kly, note = _read(path, scratch)
         if note:
@@ -246,30 +427,25 @@ def _scan(gds, top, kit_dirs, f, res, workdir):
         res.n_files += 1
         for ci, (h, l) in _area_bounds(kly).items():
             res.n_cells += 1
-            candidates.append((area_bound(areas, h, l), path, kly, ci))
+            cands.append((*_term_bounds(areas, devices, h, l), path, kly, ci))
     if not files:
         raise CannotRun("no kit GDS found")
 
-    # Exact (flattened) areas for the cells the cheap bound keeps, and for the most
-    # area-alike others, so that the report can name a closest cell.
-    candidates.sort(key=lambda c: -c[0])
+    # Exact (flattened) areas for the cells the cheap bounds keep, and for the most
+    # area-alike others of each term, so that the report can name a closest cell for each.
     exact = []
-    for rank, (bound, path, kly, ci) in enumerate(candidates):
-        if bound <= 1 - f and rank >= EXACT_AREAS:
-            break
-        kit = _layer_regions(kly, kly.cell(ci))
-        exact.append((area_bound(areas, *[[r.area() for r in kit]] * 2), path, kly, ci, kit))
-    exact.sort(key=lambda c: -c[0])
-    for rank, (bound, path, kly, ci, kit) in enumerate(exact):
-        if bound <= 1 - f and rank >= ALWAYS_COMPARE:
-            break
-        kit = _normalise(kit)
+    for _, _, path, kly, ci in _kept(cands, f, EXACT_AREAS, devices):
+        regs = _layer_regions(kly, kly.cell(ci))
+        k = [regs[l].area() for l in LAYERS]
+        exact.append((*_term_bounds(areas, devices, k, k), path, kly, ci, regs))
+    best = {}
+    for _, _, path, kly, ci, regs in _kept(exact, f, ALWAYS_COMPARE, devices):
+        _compare(mine_o, regs, path, kly.cell(ci).name, devices, best)
         res.n_xor += 1
-        name = kly.cell(ci).name
-        for o, m in mine_o.items():
-            fr = xor_fraction(m, kit)
-            if res.fraction is None or fr < res.fraction:
-                res.fraction, res.closest = fr, (str(path), name, o)
-            if fr < f:
-                res.flagged.append((fr, str(path), name, o))
-    res.flagged.sort()
+    for term in ("devices",) * bool(devices) + ("four layers",):
+        found = sorted((m.fraction, m.cell, m.orient, m.path, m) for (t, *_), m in best.items()
+                       if t == term)
+        if not found:
+            raise CannotRun(f"no kit cell was compared on the {term} term")
+        setattr(res, "closest_devices" if term == "devices" else "closest_summed", found[0][-1])
+        res.flagged += [(term, m) for fr, *_, m in found if fr < f]

@@ -46,8 +46,10 @@ What they need:
 
 `.ci/run` does the same on a CI machine, with an empty `HOME` and Debian's
 `/usr/bin/python3`: it installs the Debian packages above, checks that the EDA tools and the
-kit are there, runs `make venv`, `make library` and then the tests of `make test` (without
-building the library a second time), prints the wall time of each stage and, at the end, the
+kit are there, runs `make venv`, `make library`, the cases handed over beside the checkout
+(`shared/cases/c-01-kitcopy-reframed` and `shared/cases/c-02-klayout-feol-offgrid`, each
+`run.sh` from the project's root; a missing case fails) and then the tests of `make test`
+(without building the library a second time), prints the wall time of each stage and, at the end, the
 list of unmet figures, also when a stage failed. It fails when pytest runs no test, and stops
 with a failure after the specification's time limit (`ci.minutes_max`, 60 minutes).
 
@@ -114,7 +116,9 @@ uvkeep lvs FILE.gds SCHEMATIC --cell CELL [--pins "A Y VPWR VGND"]
                                              # --pins: the declared pin order, space-separated
                                              # (default: the manifest's for a uvkeep cell, else
                                              # the schematic's .subckt line)
-uvkeep kitcopy FILE.gds --top CELL           # KLayout XOR against every kit cell under PDK_ROOT
+uvkeep kitcopy FILE.gds --top CELL           # KLayout XOR against every kit cell under PDK_ROOT:
+                                             # a copy of a kit cell's devices or of its four
+                                             # layers, wherever it is placed, fails (below)
 uvkeep check-lef LEF [--gds FILE.gds]        # LEF against the layout and the regenerated LEF
 uvkeep check-liberty LIB --corner CORNER     # Liberty against the regenerated file, and every table,
                                              # pin capacitance and leakage state against the
@@ -141,6 +145,24 @@ keeps what the gate wrote there, and `uvkeep block` keeps its run folder
 `build/block/block_invN_mullerM` after a pass as well: it holds the routed block that the block's tests
 read. `tests/test_readme_commands.py` runs every example command of this README as written,
 on the built library's files, except `make test` and `uvkeep build` (the test says why).
+
+`uvkeep kitcopy` compares the cell with every kit cell under `PDK_ROOT` in orientations R0,
+MX, MY and R180, each moved onto the kit cell by the offsets at which most corners of their
+polygons coincide and by the offset that aligns their bounding boxes. A kit cell whose layer
+areas alone keep it at or past the threshold at any placement is ruled out without an XOR
+(the summary counts these and the cells XORed). It fails (exit 1, naming the kit cell, the
+orientation and the offset) when either of two fractions, XOR area over union area, lies
+below the values table's `kit_copy_xor_fraction` (0.10): the devices, each of diff, tap and
+poly that the cell draws judged on its own, so that a kit cell moved into the 4.08 um frame
+with new met1 rails (and new li1) is caught by its transistors; and the four layers diff,
+poly, li1 and met1 summed, the measure of the specification (section 3.4), which such a
+re-framed copy passes because its new rails dominate met1. `uvkeep kitcopy` of the kit's
+inv_2 re-framed as the case `c-01-kitcopy-reframed` writes it, run on 2026-12-17, read 6129
+kit cells in 555 GDS files, XORed 16 and failed it on its devices at 0.0000 (diff and poly),
+its four layers at 0.3540. What it cannot catch: a filler, which draws no diff, tap or poly,
+is judged on the four layers alone, so a kit filler re-framed with new rails passes (its li1
+and met1 are rails, like any filler's); and a cell that holds a kit cell beside devices of
+its own passes when the added devices change diff, tap or poly by the threshold or more.
 
 `uvkeep lvs` also takes a cell and schematic from elsewhere, such as the kit's own
 `sky130_fd_sc_hd__inv_2` from its library GDS and its CDL or SPICE netlist. The gate
