@@ -152,7 +152,7 @@ def test_run_line_form():
     assert datasheet.run_line_problems(good.replace("2026-12-17", "2026-13-45")) != []     # not a date
     assert datasheet.run_line_problems(good.replace("make views", "make library")) != []   # disagree
     assert datasheet.run_line_problems(good.replace("`uvkeep build --commit-views`", "`uvkeep build`")) != []
-    assert datasheet.run_line_problems("Run: by hand.") != []
+    assert datasheet.run_line_problems("Run: none given.") != []                       # no command
 
 
 @pytest.mark.parametrize("name", list(CELLS))
