@@ -5,6 +5,7 @@ The gates themselves (the tool runner, Magic's script runner, the DRC and LVS ga
 OpenSTA read) run here on tool output the tests write, in place of the tools."""
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -318,6 +319,149 @@ def test_lyrdb_without_categories_fails(tmp_path):
 def test_lyrdb_other_top_cell_fails(tmp_path):
     with pytest.raises(CannotRun):
         drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, report_top="OTHER"), "TOP")
+
+
+# ---------------------------------------------------------------- KLayout deck's rule groups
+
+def kit_deck_text():
+    return drc_klayout.deck().read_text()
+
+
+def deck_copy(tmp_path, text):
+    p = tmp_path / "deck.drc"
+    p.write_text(text)
+    return p
+
+
+def test_kit_deck_group_rules():
+    """The kit's deck: each group's own rules, in the deck's order; a rule under a further
+    condition inside a group (nsdm.1, under SRAM_EXCLUDE) is not required."""
+    rules = drc_klayout.group_rules(drc_klayout.deck())
+    assert list(rules) == ["FEOL", "BEOL", "OFFGRID"]
+    assert {"poly.1a", "poly.2", "difftap.3", "nwell.1", "licon.1"} <= set(rules["FEOL"])
+    assert {"li.3", "m1.1", "ct.1"} <= set(rules["BEOL"])
+    assert {"poly_OFFGRID", "diff_OFFGRID", "poly_angle"} <= set(rules["OFFGRID"])
+    assert "nsdm.1" not in rules["FEOL"] and "m1.5" not in rules["BEOL"]
+    assert all(len(set(v)) == len(v) for v in rules.values())
+
+
+SMALL_DECK = """\
+# a deck of the kit's form: groups switched on by run-time variables
+FEOL = false
+logger.formatter = proc do |severity, msg|
+  "#{msg} end"
+end
+if FEOL
+a.output("f.1", "f.1 : an end, # not a comment, if not a condition")
+b.output('f.2', 'f.2 : single quotes')
+# c.output("f.commented", "commented out")
+d.output("f.modifier", "under a modifier") if SEAL
+if SEAL
+  e.output("f.nested", "under a further condition")
+else
+  e.output("f.nested_else", "in its else branch")
+end
+x.each do |y|
+  y.output("f.in_block", "in a block")
+end
+f.output("f.1", "f.1 again")
+g.output("f.3", "f.3")  # a trailing comment
+end #FEOL
+if BEOL
+h.output("b.1", "b.1")
+else
+h.output("b.off", "runs when the group is off")
+end
+if OFFGRID
+i.output("o.1", "o.1")
+end
+"""
+
+
+def test_small_deck_group_rules(tmp_path):
+    """Only the rules at a group's own level: not commented, not under a modifier, a
+    further condition, a block or the group's else branch; each name once."""
+    assert drc_klayout.group_rules(deck_copy(tmp_path, SMALL_DECK)) == {
+        "FEOL": ["f.1", "f.2", "f.3"], "BEOL": ["b.1"], "OFFGRID": ["o.1"]}
+
+
+@pytest.mark.parametrize("group", list(drc_klayout.GROUPS))
+def test_deck_without_group_block_cannot_run(tmp_path, group):
+    """Every `if GROUP` block of the kit's deck turned into `if false`."""
+    text = kit_deck_text()
+    bad = re.sub(rf"(?m)^if {group}\b", "if false", text)
+    assert bad != text
+    var = drc_klayout.GROUPS[group]
+    with pytest.raises(CannotRun, match=rf"has no `if {group}` block: its {group} group "
+                                        rf"\(run-time variable {var}\) has no rule to run"):
+        drc_klayout.group_rules(deck_copy(tmp_path, bad))
+
+
+@pytest.mark.parametrize("group", list(drc_klayout.GROUPS))
+def test_deck_group_without_own_rule_cannot_run(tmp_path, group):
+    """Every block of one group of the kit's deck wrapped in a further condition: its rules
+    are all there, none runs whenever the group is on."""
+    text = kit_deck_text()
+    bad = re.sub(rf"(?m)^if {group}\s*$", f"if {group}\nif SEAL", text)
+    bad = re.sub(rf"(?m)^end #{group}\s*$", f"end\nend #{group}", bad)
+    assert bad.count("if SEAL") > text.count("if SEAL")
+    var = drc_klayout.GROUPS[group]
+    with pytest.raises(CannotRun, match=rf"its {group} group \(run-time variable {var}\) has "
+                                        rf"no rule outside a further condition"):
+        drc_klayout.group_rules(deck_copy(tmp_path, bad))
+
+
+@pytest.mark.parametrize("change,words", [
+    (lambda t: t + "end\n", "closes a block that is not open"),
+    (lambda t: t.replace("end #OFFGRID", "#OFFGRID"), "1 block(s) left open at its end"),
+], ids=["extra_end", "missing_end"])
+def test_deck_unbalanced_cannot_run(tmp_path, change, words):
+    with pytest.raises(CannotRun, match=re.escape(words)):
+        drc_klayout.group_rules(deck_copy(tmp_path, change(kit_deck_text())))
+
+
+def test_deck_missing_cannot_run(tmp_path):
+    with pytest.raises(CannotRun, match="unreadable"):
+        drc_klayout.group_rules(tmp_path / "none.drc")
+
+
+def kit_rules():
+    return drc_klayout.group_rules(drc_klayout.deck())
+
+
+def test_lyrdb_every_group_rule_passes(tmp_path):
+    rules = kit_rules()
+    cats = [r for names in rules.values() for r in names] + ["nsdm.1"]
+    assert drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, categories=cats), "TOP", rules) == (0, [])
+
+
+@pytest.mark.parametrize("group,rule", [("FEOL", "poly.2"), ("BEOL", "li.3"),
+                                        ("OFFGRID", "poly_OFFGRID")])
+def test_lyrdb_one_group_rule_missing_cannot_run(tmp_path, group, rule):
+    """One rule of one group missing, every other rule there: the cause names that group,
+    its run-time variable and that rule, and no other group."""
+    rules = kit_rules()
+    cats = [r for names in rules.values() for r in names if r != rule]
+    n = len(rules[group])
+    with pytest.raises(CannotRun) as e:
+        drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, categories=cats), "TOP", rules)
+    msg = str(e.value)
+    assert (f"lacks 1 of the {n} rules of the deck's {group} group (run-time variable "
+            f"{drc_klayout.GROUPS[group]}): {rule}: the deck did not run every rule group") in msg, msg
+    for other in set(drc_klayout.GROUPS) - {group}:
+        assert f"{other} group" not in msg, msg
+
+
+def test_lyrdb_group_missing_names_a_few_and_counts(tmp_path):
+    """A whole group missing: its first rules named, the rest counted."""
+    rules = kit_rules()
+    cats = rules["FEOL"] + rules["BEOL"]
+    names = rules["OFFGRID"]
+    k = drc_klayout.SHOWN
+    with pytest.raises(CannotRun, match=re.escape(
+            f"{len(names)} of the {len(names)} rules of the deck's OFFGRID group (run-time "
+            f"variable offgrid): {', '.join(names[:k])} and {len(names) - k} more")):
+        drc_klayout.count_lyrdb(lyrdb(tmp_path, 0, categories=cats), "TOP", rules)
 
 
 def test_drc_result_without_count_fails():
