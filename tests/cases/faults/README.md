@@ -11,6 +11,11 @@ DRC rule. C2_1's view faults: `liberty_c2_delay_halved` (check-liberty), `libert
 (its A->Y rise and fall tables exchanged: the independent comparison) and
 `verilog_c2_combinational` (its model made Y = A & B: the post-extraction check).
 
+The `klayout_without_*` patches leave one rule group of the kit's KLayout deck (`feol`,
+`beol`, `offgrid`) off the KLayout gate's command line; tests/test_drc_klayout_groups.py
+requires the gate to stop as could-not-run (exit 2), naming that group and rules of it,
+where the undamaged copy passes.
+
 ## remake.py
 
 Rewrites the patches whose context moves with the product (the DRC spacing patches, the
