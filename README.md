@@ -129,6 +129,21 @@ uvkeep block [--stages N] [--muller-stages M] # place, route and sign off the ro
 uvkeep unmet                                 # print the list of unmet figures
 ```
 
+The KLayout gate runs the kit's deck with its three rule groups switched on (`-rd feol=true
+-rd beol=true -rd offgrid=true`: front-end, back-end and off-grid rules). The deck exits 0
+with violations and writes a category into its report for every rule that ran, also one
+with no error. The gate reads from the deck the rules that each group runs whenever it is
+on (those at the level of the group's own `if FEOL` ... `end` blocks, not under a further
+condition: 68 front-end, 48 back-end and 75 off-grid rules in the kit's deck here), and
+every one of them must be in the report: when one is missing the gate cannot run (exit 2)
+and names the group, its run-time variable and the missing rules. A deck in which a group
+has no block or no such rule, or whose blocks do not balance, cannot run either.
+`tests/test_drc_klayout_groups.py` leaves each group off the command line in a copy of the
+tree, and plants in copies of INV_2 and C2_1 a poly stub 5 nm under the poly spacing
+(poly.2, 0.21 um), which the KLayout and Magic gates fail naming poly.2, and a poly end
+1 nm off the 5 nm grid, which Magic's full style passes and the KLayout gate fails naming
+poly_OFFGRID; the same plants at the limit (the stub at 0.21 um, the end moved 5 nm) pass.
+
 Each command exits 0 on a pass, 1 on a failed verdict and 2 when it cannot run (a missing
 tool, file or report section, a file that is not what it should be, a tool's complaint, a
 crash or a time-out), printing the cause. The gates that write files as they run (DRC, LVS,
