@@ -28,8 +28,8 @@ TIMEOUT_S = 1800       # fixed and generous: a cell takes seconds; a hang fails
 # even when the exit code is 0.
 COMPLAINTS = re.compile(r"^ERROR\b")
 # The deck's rule groups and the run-time variable that switches each on; every one must
-# run. Fixed here, apart from the command line, so that a group dropped from the command
-# line is missed in the report.
+# run. Kept apart from the command line: a group dropped from it is still required of the
+# report.
 GROUPS = {"FEOL": "feol", "BEOL": "beol", "OFFGRID": "offgrid"}
 SHOWN = 5              # missing rules named in a cause; the rest are counted
 
