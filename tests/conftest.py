@@ -2,6 +2,7 @@
 patch applied (a planted bug lives in a patch applied to a copy, never in the product)."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -19,6 +20,12 @@ def built(*parts):
     p = BUILD_DIR.joinpath(*parts)
     assert p.exists(), f"{p} is missing: run `make library` first"
     return p
+
+
+def drc_boxes(out, rule):
+    """The (x0, y0, x1, y1) um boxes a DRC summary reports for `rule`."""
+    line = next((l for l in out.splitlines() if rule in l), "")
+    return [tuple(map(float, b.split())) for b in re.findall(r"\(([-\d. ]+)\) um", line)]
 
 
 def committed(*parts):

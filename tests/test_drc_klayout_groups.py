@@ -14,12 +14,11 @@ groups, and its front-end and off-grid rules catch a fault just past their limit
   each gate in the same test.
 """
 
-import re
 
 import klayout.db as kdb
 import pytest
 
-from conftest import built, copied_tree, patched_tree, run_cli
+from conftest import built, copied_tree, drc_boxes, patched_tree, run_cli
 from uvkeep.signoff import drc_klayout
 from uvkeep.template import layer, template
 
@@ -41,12 +40,6 @@ def _verdict(r, code, *words):
     for w in words:
         assert w in out, f"{w!r} not in:\n{out}"
     return out
-
-
-def _boxes(out, rule):
-    """The (x0, y0, x1, y1) um boxes the DRC summary line of `rule` reports."""
-    line = next((l for l in out.splitlines() if rule in l), "")
-    return [tuple(map(float, b.split())) for b in re.findall(r"\(([-\d. ]+)\) um", line)]
 
 
 # ---------------------------------------------------------------- a group left off
@@ -170,7 +163,7 @@ def test_poly_spacing_past_rule(tmp_path, cell, deck):
     out = _verdict(r, 1, f"{cell}_between_taps: FAIL", rule)
     assert len([l for l in out.splitlines() if "box(es)" in l]) == 1, out    # one rule
     m = R["poly_space"]                 # the euclidian check may reach round the corners
-    assert _at(_boxes(out, "poly.2"), ((dx + xb - gap) * UM, (dx + xb) * UM),
+    assert _at(drc_boxes(out, "poly.2"), ((dx + xb - gap) * UM, (dx + xb) * UM),
                ((y0 - m) * UM, (y1 + m) * UM)), out
     ly, c = _read(cell)
     at = _write(ly, c, (x0, y0, x1, y1), tmp_path / "at.gds")
@@ -194,7 +187,7 @@ def test_poly_end_off_grid(tmp_path, cell):
         out = _verdict(r, 1, f"{cell}_between_taps: FAIL",
                        f"poly_OFFGRID (in cell {cell}, its own coordinates)")
         assert len([l for l in out.splitlines() if "box(es)" in l]) == 1, out
-        assert _at(_boxes(out, "poly_OFFGRID"), (x0 * UM, x1 * UM),
+        assert _at(drc_boxes(out, "poly_OFFGRID"), (x0 * UM, x1 * UM),
                    ((y - drop) * UM, (y - drop) * UM)), out
     _verdict(_drc(built("gds", "uvkeep.gds"), cell, "klayout"), 0,
              f"{cell}_between_taps: PASS, 0 error(s)")

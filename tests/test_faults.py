@@ -18,7 +18,7 @@ import re
 
 import pytest
 
-from conftest import committed, copied_tree, path_without, patched_tree, run_cli, run_python
+from conftest import committed, copied_tree, drc_boxes, path_without, patched_tree, run_cli, run_python
 from uvkeep.cells import cell as manifest_cell
 from uvkeep.template import values
 from uvkeep.views import liberty
@@ -57,12 +57,6 @@ def _passes(r):
     assert r.returncode == 0, f"exit {r.returncode}, not 0:\n{r.stdout}{r.stderr}"
 
 
-def _boxes(out, rule):
-    """The (x0, y0, x1, y1) um boxes a DRC summary reports for `rule`."""
-    line = next((l for l in out.splitlines() if rule in l), "")
-    return [tuple(map(float, b.split())) for b in re.findall(r"\(([-\d. ]+)\) um", line)]
-
-
 # ---------------------------------------------------------------- DRC
 
 @pytest.mark.parametrize("deck", ["magic", "klayout"])
@@ -72,7 +66,7 @@ def test_drc_spacing_cut(tmp_path, deck):
     after one TAP_1 (0.46 um) in its context, so the gap lies at x 0.90 to 1.065 um."""
     r = _drc(patched_tree(tmp_path / "bad", "drc_spacing_cut"), deck)
     _fails(r, "li.3")
-    boxes = _boxes(r.stdout, "li.3")
+    boxes = drc_boxes(r.stdout, "li.3")
     if deck == "klayout":       # the deck reports in the coordinates of the cell INV_2
         assert "(in cell INV_2, its own coordinates)" in r.stdout, r.stdout
         lo, hi = 0.40, 0.65
@@ -276,7 +270,7 @@ def test_c2_drc_spacing_cut(tmp_path, deck):
     exactly the li1 spacing, passes the same deck."""
     r = _drc(patched_tree(tmp_path / "bad", "c2_drc_spacing_cut"), deck, C2_CONTEXT)
     _fails(r, "li.3")
-    boxes = _boxes(r.stdout, "li.3")
+    boxes = drc_boxes(r.stdout, "li.3")
     if deck == "klayout":       # the deck reports in the coordinates of the cell C2_1
         assert "(in cell C2_1, its own coordinates)" in r.stdout, r.stdout
         lo, hi = 0.70, 2.20
