@@ -1,14 +1,19 @@
 """The kit-copy XOR (uvkeep library specification, section 3.4) on shapes drawn here, with
-a planted "kit" folder in tmp, and on copies of the kit's own cells re-framed at run time:
+a planted "kit" folder in tmp, and on copies of the kit's own cells re-framed or stretched at
+run time:
 
 - a copy is flagged wherever it lies (moved, mirrored, beside a stray shape that shifts its
-  bounding box), on each term: the devices (diff, tap and poly, each layer on its own) and
-  the four layers summed (diff, poly, li1, met1);
+  bounding box), on each term: the devices (diff, tap and poly, each layer on its own), the
+  islands (each diff or tap island placed on its own, on diff, gates and tap) and the four
+  layers summed (diff, poly, li1, met1);
 - a kit cell moved into the 4.08 um frame with new met1 rails (and new li1) keeps its
   devices and is flagged on them, though its four-layer fraction lies past the threshold;
+- a kit cell stretched into a taller frame (its pfet islands moved away from its nfet
+  islands) is flagged on its islands, though no single placement lines up its devices;
 - each term just inside the threshold is flagged and just outside is not, on each side (the
-  checked cell the smaller and the larger), one layer of the devices past while the other
-  is inside, and the greatest layer fraction judged, never the least;
+  checked cell the smaller and the larger), one layer past while the other is inside, the
+  greatest layer fraction judged, never the least, and an island left unpaired counted
+  whole, in either cell;
 - a garbled or missing GDS, an empty kit folder or a cell with nothing to compare fails."""
 
 import re
@@ -20,7 +25,8 @@ from conftest import built
 from uvkeep.signoff import kitcopy
 
 F = 0.10   # values table, consistency.kit_copy_xor_fraction (checked below)
-DIFF, TAP, POLY, LI1, MET1 = (65, 20), (65, 44), (66, 20), (67, 20), (68, 20)
+DIFF, TAP, POLY, LI1, MET1, NWELL = (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (64, 20)
+ORIENTS = ["R0", "MX", "MY", "R180"]
 
 
 def write(path, name, rects):
@@ -58,8 +64,12 @@ def scan(tmp_path, mine, kit, name="MINE"):
     return kitcopy.run(gds, name, kit_dirs=[tmp_path / "kit"], workdir=tmp_path / "runs")
 
 
-COPY = re.compile(r"^  COPY \((devices|four layers)\): (\S+) \((.*), (R0|MX|MY|R180), moved by "
-                  r"\((-?[\d.]+), (-?[\d.]+)\) um\) fraction ([\d.]+) \((.*)\)$")
+COPY = re.compile(r"^  COPY \((devices|islands|four layers)\): (\S+) \((.*), (R0|MX|MY|R180), "
+                  r"(moved by \((-?[\d.]+), (-?[\d.]+)\) um|\d+ of \d+ islands paired with \d+"
+                  r"(?:, moved by .*)?)\) fraction ([\d.]+) \((.*)\)$")
+TERMS = ("devices", "islands", "four layers")
+HEADS = {"devices": "  closest devices (", "islands": "  closest islands (",
+         "four layers": "  closest four layers ("}
 
 
 def copies(r):
@@ -68,25 +78,26 @@ def copies(r):
     for ln in r.summary().splitlines():
         m = COPY.match(ln)
         if m:
-            out[(m[1], m[2], m[4])] = (float(m[7]), m[8])
+            out[(m[1], m[2], m[4])] = (float(m[8]), m[9])
+    assert len(out) == r.summary().count("  COPY ("), r.summary()     # every COPY line read
     return out
 
 
 def closest(r, term):
-    """The closest line of a term: 'devices (...)' or 'four layers (...)'."""
-    head = "  closest devices (" if term == "devices" else "  closest four layers ("
-    lines = [ln for ln in r.summary().splitlines() if ln.startswith(head)]
+    """The closest line of a term."""
+    lines = [ln for ln in r.summary().splitlines() if ln.startswith(HEADS[term])]
     assert len(lines) == 1, r.summary()
     return lines[0]
 
 
-def assert_copy(r, cell, fraction, orients, terms=("devices", "four layers")):
-    """A failed verdict (exit 1) flagging `cell`, and nothing else, in each of `orients` on
-    each of `terms`, at `fraction` (or {term: fraction}); the closest line of each term
-    names it."""
+def assert_copy(r, cell, fraction, orients, terms=TERMS):
+    """A failed verdict (exit 1) flagging `cell`, and nothing else, in each of `orients` (or
+    {term: orientations}) on each of `terms`, at `fraction` (or {term: fraction}); the
+    closest line of each term names it."""
     assert r.exit_code == 1 and r.cannot_run is None, r.summary()
     fr = fraction if isinstance(fraction, dict) else dict.fromkeys(terms, fraction)
-    want = {(t, cell, o) for t in terms for o in orients}
+    where = orients if isinstance(orients, dict) else dict.fromkeys(terms, orients)
+    want = {(t, cell, o) for t in terms for o in where[t]}
     got = copies(r)
     assert set(got) == want, r.summary()
     for k in want:
@@ -115,16 +126,24 @@ def test_threshold_is_the_values_table():
     assert values()["consistency"]["kit_copy_xor_fraction"] == F
 
 
+# SHAPE is asymmetric: R0 alone matches the whole cell. Its two diff islands, each with a
+# gate across its full height, are alike about x on their own: the islands term matches in
+# MX as well (each island placed on its own), and not in MY, where the gates move.
+SHAPE_ORIENTS = {"devices": ["R0"], "islands": ["R0", "MX"], "four layers": ["R0"]}
+
+
 def test_identical_cell_flagged(tmp_path):
     r = scan(tmp_path, SHAPE, SHAPE)
-    assert_copy(r, "KITCELL", 0.0, ["R0"])       # SHAPE is asymmetric: R0 alone matches
+    assert_copy(r, "KITCELL", 0.0, SHAPE_ORIENTS)
     assert "(diff 0.0000, poly 0.0000)" in closest(r, "devices"), r.summary()
+    assert "2 of 2 islands paired with 2" in closest(r, "islands"), r.summary()
+    assert "(diff 0.0000, gates 0.0000)" in closest(r, "islands"), r.summary()
     assert "(diff 0.0000, poly 0.0000, li1 0.0000, met1 0.0000)" in closest(r, "four layers")
 
 
 def test_moved_copy_flagged(tmp_path):
     r = scan(tmp_path, moved(SHAPE, 5000, -700), SHAPE)
-    assert_copy(r, "KITCELL", 0.0, ["R0"])
+    assert_copy(r, "KITCELL", 0.0, SHAPE_ORIENTS)
     assert "moved by (-5.000, 0.700) um" in closest(r, "devices"), r.summary()
 
 
@@ -132,7 +151,10 @@ def test_moved_copy_flagged(tmp_path):
                                           ("R180", lambda s: mirror_x(mirror_y(s)))])
 def test_mirrored_and_rotated_copies_flagged(tmp_path, orient, shape):
     r = scan(tmp_path, shape(SHAPE), SHAPE)
-    assert_copy(r, "KITCELL", 0.0, [orient])
+    # each island alike about x: the islands term matches in the orientation mirrored so too
+    islands = {"MY": ["MY", "R180"], "MX": ["MX", "R0"], "R180": ["R180", "MY"]}[orient]
+    assert_copy(r, "KITCELL", 0.0, {"devices": [orient], "islands": islands,
+                                    "four layers": [orient]})
     # in R0 the two differ by far more than the threshold: the orientations matter
     assert fraction_at(tmp_path, SHAPE, shape(SHAPE), (0, 0)) > 3 * F
 
@@ -166,7 +188,7 @@ def reframed(rects, dy=680, width=3000):
 
 def test_reframed_copy_flagged_on_its_devices(tmp_path):
     r = scan(tmp_path, reframed(SHAPE), SHAPE)
-    assert_copy(r, "KITCELL", 0.0, ["R0"], terms=("devices",))
+    assert_copy(r, "KITCELL", 0.0, SHAPE_ORIENTS, terms=("devices", "islands"))
     assert "moved by (0.000, -0.680) um" in closest(r, "devices"), r.summary()
     # the four layers summed: met1 and li1 are new, so that term alone would pass it
     four = r.closest_summed.fraction
@@ -180,7 +202,9 @@ def test_copy_beside_a_stray_shape_flagged(tmp_path):
     r = scan(tmp_path, mine, SHAPE)
     poly = 900 / (150 * 2900 + 900)                 # the speck over the poly union
     union = sum(kitcopy.layer_fractions(*[regions(tmp_path, mine)] * 2)[l][1] for l in kitcopy.SUMMED)
-    assert_copy(r, "KITCELL", {"devices": poly, "four layers": 900 / union}, ["R0"])
+    # the speck lies on no diff: the islands and their gates are the kit cell's
+    assert_copy(r, "KITCELL", {"devices": poly, "islands": 0.0, "four layers": 900 / union},
+                SHAPE_ORIENTS)
     assert "moved by (-2.000, -1.000) um" in closest(r, "devices"), r.summary()
     assert fraction_at(tmp_path, SHAPE, mine, (1000, 2000)) > 3 * F   # bounding boxes aligned
 
@@ -189,9 +213,12 @@ def test_tap_cell_copy_flagged_on_its_taps(tmp_path):
     taps = [((0, 0, 3000, 480), MET1), ((0, 3600, 3000, 4080), MET1),
             ((150, 300, 310, 900), TAP), ((150, 2900, 310, 3700), TAP), ((100, 0, 360, 1000), LI1)]
     r = scan(tmp_path, reframed(taps), taps)
-    # the two taps are alike about their centre line: MY matches as well as R0
-    assert_copy(r, "KITCELL", 0.0, ["R0", "MY"], terms=("devices",))
+    # the two taps are alike about their centre line: MY matches as well as R0; each tap on
+    # its own is a rectangle, alike in every orientation
+    assert_copy(r, "KITCELL", 0.0, {"devices": ["R0", "MY"], "islands": ORIENTS},
+                terms=("devices", "islands"))
     assert "closest devices (tap, each layer)" in r.summary() and "(tap 0.0000)" in r.summary()
+    assert "closest islands (tap, each island placed on its own)" in r.summary()
 
 
 def test_cell_without_devices_judged_on_four_layers(tmp_path):
@@ -199,7 +226,189 @@ def test_cell_without_devices_judged_on_four_layers(tmp_path):
     r = scan(tmp_path, rails, rails)
     assert "  devices: none (no diff, tap or poly): judged on the four layers alone" in \
         r.summary().splitlines(), r.summary()
+    assert "  islands: none (no diff or tap)" in r.summary().splitlines(), r.summary()
     assert_copy(r, "KITCELL", 0.0, ["R0", "MX", "MY", "R180"], terms=("four layers",))
+
+
+# ---------------------------------------------------------------- stretched: each island on its own
+
+# A cell with an nfet island and a pfet island (in nwell), each 1000 x 500 nm, and two poly
+# gates 250 nm long across both (four gates, 500k nm2 in all); nothing crosses y = 1800.
+# The gates sit 50 and 450 nm from each island's left edge: mirrored in x they are a
+# translate of themselves only with the island moved 250 nm, so MY is no match.
+CUT = 1800
+
+
+def halves(n_right=1400, gate2_right=1100, extra=None):
+    """The two-island cell; n_right: right edge of the nfet island; gate2_right: right edge
+    of the second gate over the nfet island alone; extra: a further diff box."""
+    rects = [((400, 700, n_right, 1200), DIFF), ((400, 2300, 1400, 2800), DIFF),
+             ((0, 2000, 3000, 4080), NWELL),
+             ((450, 600, 700, 2900), POLY),
+             ((850, 600, gate2_right, 1300), POLY), ((850, 1300, 1100, 2900), POLY),
+             ((1600, 500, 1770, 3000), LI1), ((0, -240, 3000, 240), MET1),
+             ((0, 3840, 3000, 4320), MET1)]
+    return rects + ([(extra, DIFF)] if extra else [])
+
+
+def stretched(rects, dy=680, cut=CUT):
+    """A cell ported to a taller frame: every box above the cut moved up by dy, every box
+    across it lengthened by dy, its li1 and met1 replaced by new rails and a strap."""
+    out = []
+    for (x0, y0, x1, y1), l in rects:
+        if l in (LI1, MET1):
+            continue
+        if y0 >= cut:
+            out.append(((x0, y0 + dy, x1, y1 + dy), l))
+        else:
+            out.append(((x0, y0, x1, y1 + dy if y1 > cut else y1), l))
+    h = 4080 + dy
+    return out + [((0, -240, 3000, 240), MET1), ((0, h - 240, 3000, h + 240), MET1),
+                  ((2000, 300, 2170, h - 300), LI1)]
+
+
+def assert_islands_copy(r, fraction, words, paired="2 of 2 islands paired with 2"):
+    """Flagged on the islands term alone, in R0 and MX (each island is alike about x), at
+    `fraction`, with these layer words and pairing; the rigid terms lie past the threshold."""
+    assert_copy(r, "KITCELL", fraction, ["R0", "MX"], terms=("islands",))
+    line = closest(r, "islands")
+    assert f"({words})" in line and paired in line, r.summary()
+    assert r.closest_devices.fraction > F and r.closest_summed.fraction > F, r.summary()
+
+
+def test_stretched_copy_flagged_on_its_islands(tmp_path):
+    """The pfet half moved up by 0.68 um, the gates lengthened across the gap: no single
+    placement lines up both islands, each island on its own does."""
+    r = scan(tmp_path, stretched(halves()), halves())
+    assert_islands_copy(r, 0.0, "diff 0.0000, gates 0.0000")
+    r0 = [ln for ln in r.summary().splitlines()
+          if ln.startswith("  COPY (islands)") and ", R0, " in ln]
+    assert len(r0) == 1 and "moved by (0.000, -0.680) um x1, (0.000, 0.000) um x1" in r0[0], \
+        r.summary()
+    # at best one island lines up: the other two, 500k nm2 each, over a 1500k union
+    assert r.closest_devices.fraction == pytest.approx(2 / 3), r.summary()
+
+
+def test_stretched_copy_mirrored_flagged(tmp_path):
+    r = scan(tmp_path, mirror_y(stretched(halves())), halves())
+    assert_copy(r, "KITCELL", 0.0, ["MY", "R180"], terms=("islands",))
+
+
+@pytest.mark.parametrize("side", ["smaller", "larger"])
+@pytest.mark.parametrize("layer,inside,past", [("diff", dict(n_right=1202), dict(n_right=1198)),
+                                               ("gates", dict(gate2_right=1001),
+                                                dict(gate2_right=999))])
+def test_islands_at_the_threshold(tmp_path, side, layer, inside, past):
+    """The nfet island 198 nm short (diff XOR 99k over a union of 1000k) or one gate 99 nm
+    short (gates XOR 49.5k over 500k) is a copy at 0.099; 202 nm or 101 nm short passes at
+    0.101; in either cell, the checked one or the kit's; the other layer equal."""
+    other = "gates" if layer == "diff" else "diff"
+    for kw, fraction in ((inside, 0.099), (past, 0.101)):
+        mine, kit = stretched(halves(**kw)), halves()
+        if side == "larger":
+            mine, kit = stretched(halves()), halves(**kw)
+        r = scan(tmp_path / f"{fraction}", mine, kit)
+        words = ", ".join(sorted([f"{layer} {fraction:.4f}", f"{other} 0.0000"]))
+        if fraction < F:
+            assert_islands_copy(r, fraction, words)
+        else:
+            assert_passes(r, "islands", fraction)
+            assert f"({words})" in closest(r, "islands"), r.summary()
+
+
+@pytest.mark.parametrize("worse", ["diff", "gates"])
+def test_islands_greatest_layer_judged(tmp_path, worse):
+    """diff 0.05 and gates 0.099, or the other way round: flagged at 0.099, never 0.05."""
+    kw = {"diff": dict(n_right=1202, gate2_right=1050),
+          "gates": dict(n_right=1300, gate2_right=1001)}[worse]
+    r = scan(tmp_path, stretched(halves(**kw)), halves())
+    words = {"diff": "diff 0.0990, gates 0.0500", "gates": "diff 0.0500, gates 0.0990"}[worse]
+    assert_islands_copy(r, 0.099, words)
+
+
+@pytest.mark.parametrize("owner", ["mine", "kit"])
+@pytest.mark.parametrize("side,flagged", [(320, True), (340, False)])
+def test_unpaired_island_counts_whole(tmp_path, owner, side, flagged):
+    """A further diff square with no gate in one cell pairs with nothing and counts whole:
+    320 nm (102.4k of a 1102.4k union, 0.0929) is still a copy, 340 nm (0.1036) is not,
+    whichever cell holds it."""
+    extra = (2000, 700, 2000 + side, 700 + side)
+    mine, kit = stretched(halves(extra=extra)), halves()
+    if owner == "kit":
+        mine, kit = stretched(halves()), halves(extra=extra)
+    r = scan(tmp_path, mine, kit)
+    fraction = side * side / (1_000_000 + side * side)
+    paired = "2 of 3 islands paired with 2" if owner == "mine" else "2 of 2 islands paired with 3"
+    words = f"diff {fraction:.4f}, gates 0.0000"
+    if flagged:
+        assert_islands_copy(r, fraction, words, paired)
+    else:
+        assert_passes(r, "islands", fraction)
+        assert paired in closest(r, "islands"), r.summary()
+
+
+def test_islands_pair_only_in_the_same_well(tmp_path):
+    """The kit cell's nfet island drawn inside nwell: the same island outside nwell is not
+    paired with it (the islands term is 1), while the devices, which take no well, match."""
+    island = [((400, 700, 1400, 1200), DIFF), ((450, 600, 700, 1300), POLY),
+              ((850, 600, 1100, 1300), POLY)]
+    r = scan(tmp_path, island, island + [((0, 0, 3000, 1500), NWELL)])
+    assert_copy(r, "KITCELL", 0.0, {"devices": ["R0", "MX"], "four layers": ["R0", "MX"]},
+                terms=("devices", "four layers"))
+    assert "0 of 1 islands paired with 1) fraction 1.0000" in closest(r, "islands"), r.summary()
+
+
+def test_stretched_tap_cell_flagged_on_its_islands(tmp_path):
+    """A tap cell's two taps moved apart: each is paired and matched on its own."""
+    taps = [((150, 300, 310, 900), TAP), ((150, 2900, 310, 3700), TAP),
+            ((0, 2500, 460, 4080), NWELL), ((0, -240, 460, 240), MET1),
+            ((0, 3840, 460, 4320), MET1)]
+    r = scan(tmp_path, stretched(taps), taps)
+    assert_copy(r, "KITCELL", 0.0, ORIENTS, terms=("islands",))
+    assert "(tap 0.0000)" in closest(r, "islands") and r.closest_devices.fraction > F, r.summary()
+
+
+def test_closest_islands_is_the_least_fraction(tmp_path):
+    """Two kit cells, the nfet island 100 and 300 nm short (0.05 and 0.15 away): the report
+    names the nearer one, whichever comes first in the kit file."""
+    for order in (("NEAR", "FAR"), ("FAR", "NEAR")):
+        cells = [(n, halves(n_right=1300 if n == "NEAR" else 1100)) for n in order]
+        d = tmp_path / order[0]
+        d.mkdir()
+        kit = kit_file(d, cells)
+        gds = write(d / "MINE.gds", "MINE", stretched(halves()))
+        r = kitcopy.run(gds, "MINE", kit_dirs=[kit], workdir=d / "runs")
+        assert_copy(r, "NEAR", 0.05, ["R0", "MX"], terms=("islands",))
+
+
+def test_islands_of_two_kit_cells_placed_each_on_its_own(tmp_path):
+    """Two kit cells with the same islands, the second drawn 5 um further right: each island
+    placement is found once and reused, and each cell's report moves the islands onto that
+    cell, 5 um apart."""
+    kit = kit_file(tmp_path, [("KITA", halves()), ("KITB", moved(halves(), 5000, 0))])
+    gds = write(tmp_path / "MINE.gds", "MINE", stretched(halves()))
+    r = kitcopy.run(gds, "MINE", kit_dirs=[kit], workdir=tmp_path / "runs")
+    lines = {c: [ln for ln in r.summary().splitlines()
+                 if ln.startswith(f"  COPY (islands): {c} (") and ", R0, " in ln]
+             for c in ("KITA", "KITB")}
+    assert "moved by (0.000, -0.680) um x1, (0.000, 0.000) um x1" in lines["KITA"][0], r.summary()
+    assert "moved by (5.000, -0.680) um x1, (5.000, 0.000) um x1" in lines["KITB"][0], r.summary()
+
+
+@pytest.mark.parametrize("copy_at", ["first", "last"])
+def test_stretched_copy_among_many_kit_cells_flagged(tmp_path, copy_at):
+    """More kit cells of the same diff area than the scan measures exactly: their single
+    1000 x 1000 island has no gate, so the exact areas rule them out, and the copy is found
+    wherever it sits in the kit file."""
+    n = kitcopy.EXACT_AREAS + 5
+    cells = [(f"ALIKE{k:02d}", [((0, 0, 1000, 1000), DIFF), ((2000 + k, 0, 2100 + k, 900), POLY)])
+             for k in range(n)]
+    cells = [("COPY", halves())] + cells if copy_at == "first" else cells + [("COPY", halves())]
+    kit = kit_file(tmp_path, cells)
+    gds = write(tmp_path / "MINE.gds", "MINE", stretched(halves()))
+    r = kitcopy.run(gds, "MINE", kit_dirs=[kit], workdir=tmp_path / "runs")
+    assert r.n_cells == n + 1 and r.n_xor < r.n_cells, r.summary()
+    assert_copy(r, "COPY", 0.0, ["R0", "MX"], terms=("islands",))
 
 
 # ---------------------------------------------------------------- each term at its limit
@@ -230,9 +439,10 @@ def test_just_outside_threshold_passes(tmp_path, mine, kit, layer, term):
 def devices_cell(wd, wp):
     """diff and poly bars w nm wide (1000 nm tall, 2 um apart) and a met1 rail: against the
     kit's 1000 nm bars with no met1, the four layers lie far past the threshold and the
-    devices fraction is the greater of (1000 - wd)/1000 and (1000 - wp)/1000."""
+    devices fraction is the greater of (1000 - wd)/1000 and (1000 - wp)/1000. The diff lies
+    in nwell, the kit's does not: no island pairs with the kit's, the islands term is 1."""
     return [((0, 0, wd, 1000), DIFF), ((2000, 0, 2000 + wp, 1000), POLY),
-            ((0, 2000, 3000, 3000), MET1)]
+            ((0, 2000, 3000, 3000), MET1), ((-200, -200, 1200, 1200), NWELL)]
 
 
 KIT_DEVICES = [((0, 0, 1000, 1000), DIFF), ((2000, 0, 3000, 1000), POLY)]
@@ -489,3 +699,83 @@ def test_reframed_kit_cells_flagged_own_cell_passes(tmp_path):
     assert not missed, "\n".join(missed)
     r = kitcopy.run(built("gds", "INV_2.gds"), "INV_2", workdir=tmp_path / "runs")
     assert r.exit_code == 0 and not copies(r), r.summary()
+
+
+# ---------------------------------------------------------------- the kit's own cells, stretched
+
+def stretch_kit_cell(path, kit_lib, kit_cell, name, dy, orient):
+    """A kit cell flattened and ported to a taller frame: cut at the horizontal line nearest
+    its middle that no diff crosses, everything above moved up by dy nm and every shape
+    across the cut (gates, straps, wells) lengthened across the gap; met1 replaced by two
+    0.48 um rails, a new boundary, the whole turned to `orient`."""
+    import klayout.db as db
+    src = db.Layout()
+    src.read(str(kit_lib))
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    tmp = ly.create_cell("kit_tmp")
+    tmp.copy_tree(src.cell(kit_cell))
+    tmp.flatten(True)
+    box = tmp.bbox()
+    spans = sorted((p.bbox().bottom, p.bbox().top)
+                   for p in db.Region(tmp.begin_shapes_rec(ly.layer(*DIFF))).merged().each())
+    gaps, reach = [], spans[0][1]
+    for lo, hi in spans[1:]:
+        if lo > reach:
+            gaps.append((lo + reach) // 2)
+        reach = max(reach, hi)
+    cut = min(gaps, key=lambda y: abs(2 * y - box.bottom - box.top)) // 5 * 5
+    big = 10 ** 7
+    top = ly.create_cell(name)
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        r = db.Region(tmp.begin_shapes_rec(li))
+        if (info.layer, info.datatype) in (MET1, (235, 4)) or r.is_empty():
+            continue
+        out = (r & db.Region(db.Box(-big, -big, big, cut))) + \
+            (r & db.Region(db.Box(-big, cut, big, big))).moved(0, dy)
+        for p in (r & db.Region(db.Box(-big, cut - 1, big, cut + 1))).merged().each():
+            out.insert(db.Box(p.bbox().left, cut, p.bbox().right, cut + dy))
+        top.shapes(ly.layer(info)).insert(out.merged())
+    rails = top.shapes(ly.layer(*MET1))
+    for y in (box.bottom, box.top + dy):
+        rails.insert(db.Box(box.left, y - 240, box.right, y + 240))
+    top.shapes(ly.layer(235, 4)).insert(db.Box(box.left, box.bottom, box.right, box.top + dy))
+    top.transform(db.Trans({"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90,
+                            "R180": db.Trans.R180}[orient]))
+    ly.delete_cell(tmp.cell_index())
+    ly.write(str(path))
+    return path
+
+
+HD = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+HDLL = "sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds"
+STRETCHED_KIT_CELLS = [  # kit library (under PDK_ROOT), kit cell, stretch (nm), orientation
+    (HD, "sky130_fd_sc_hd__inv_2", 680, "R0"),
+    (HD, "sky130_fd_sc_hd__o21ai_1", 680, "MY"),
+    (HD, "sky130_fd_sc_hd__maj3_1", 680, "MX"),
+    (HD, "sky130_fd_sc_hd__dfxtp_1", 680, "R0"),
+    (HDLL, "sky130_fd_sc_hdll__a21oi_1", 510, "R180"),
+    (HDLL, "sky130_fd_sc_hdll__nor2_1", 340, "MX"),
+]
+
+
+def test_stretched_kit_cells_flagged_own_cells_pass(tmp_path):
+    """Each kit cell ported to a taller frame by stretching fails, naming the kit cell as
+    copied on its islands at 0 in the orientation it was turned to; the built INV_2 and
+    C2_1 pass the same gate in the same test, their islands past the threshold."""
+    from uvkeep.template import pdk_root
+    missed = []
+    for lib, cell, dy, orient in STRETCHED_KIT_CELLS:
+        gds = stretch_kit_cell(tmp_path / f"{cell}.gds", pdk_root() / lib, cell, "STRETCHED",
+                               dy, orient)
+        r = kitcopy.run(gds, "STRETCHED", workdir=tmp_path / "runs")
+        got = copies(r).get(("islands", cell, orient))
+        # the devices, judged at one placement, lie past the threshold: the islands catch it
+        if r.exit_code != 1 or got is None or got[0] != 0.0 or r.closest_devices.fraction <= F:
+            missed.append(r.summary())
+    assert not missed, "\n".join(missed)
+    for own in ("INV_2", "C2_1"):
+        r = kitcopy.run(built("gds", f"{own}.gds"), own, workdir=tmp_path / "runs")
+        assert r.exit_code == 0 and not copies(r), r.summary()
+        assert r.closest_islands.fraction > 2 * F, r.summary()

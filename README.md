@@ -47,8 +47,9 @@ What they need:
 `.ci/run` does the same on a CI machine, with an empty `HOME` and Debian's
 `/usr/bin/python3`: it installs the Debian packages above, checks that the EDA tools and the
 kit are there, runs `make venv`, `make library`, the cases handed over beside the checkout
-(`shared/cases/c-01-kitcopy-reframed` and `shared/cases/c-02-klayout-feol-offgrid`, each
-`run.sh` from the project's root; a missing case fails) and then the tests of `make test`
+(`shared/cases/c-01-kitcopy-reframed`, `shared/cases/c-02-klayout-feol-offgrid` and
+`shared/cases/c-03-kitcopy-stretched`, each `run.sh` from the project's root; a missing case
+fails) and then the tests of `make test`
 (without building the library a second time), prints the wall time of each stage and, at the end, the
 list of unmet figures, also when a stage failed. It fails when pytest runs no test, and stops
 with a failure after the specification's time limit (`ci.minutes_max`, 60 minutes).
@@ -117,8 +118,9 @@ uvkeep lvs FILE.gds SCHEMATIC --cell CELL [--pins "A Y VPWR VGND"]
                                              # (default: the manifest's for a uvkeep cell, else
                                              # the schematic's .subckt line)
 uvkeep kitcopy FILE.gds --top CELL           # KLayout XOR against every kit cell under PDK_ROOT:
-                                             # a copy of a kit cell's devices or of its four
-                                             # layers, wherever it is placed, fails (below)
+                                             # a copy of a kit cell's devices (also with each
+                                             # diff or tap island placed on its own) or of its
+                                             # four layers, wherever it is placed, fails (below)
 uvkeep check-lef LEF [--gds FILE.gds]        # LEF against the layout and the regenerated LEF
 uvkeep check-liberty LIB --corner CORNER     # Liberty against the regenerated file, and every table,
                                              # pin capacitance and leakage state against the
@@ -166,18 +168,38 @@ MX, MY and R180, each moved onto the kit cell by the offsets at which most corne
 polygons coincide and by the offset that aligns their bounding boxes. A kit cell whose layer
 areas alone keep it at or past the threshold at any placement is ruled out without an XOR
 (the summary counts these and the cells XORed). It fails (exit 1, naming the kit cell, the
-orientation and the offset) when either of two fractions, XOR area over union area, lies
-below the values table's `kit_copy_xor_fraction` (0.10): the devices, each of diff, tap and
-poly that the cell draws judged on its own, so that a kit cell moved into the 4.08 um frame
-with new met1 rails (and new li1) is caught by its transistors; and the four layers diff,
-poly, li1 and met1 summed, the measure of the specification (section 3.4), which such a
-re-framed copy passes because its new rails dominate met1. `uvkeep kitcopy` of the kit's
-inv_2 re-framed as the case `c-01-kitcopy-reframed` writes it, run on 2026-12-17, read 6129
-kit cells in 555 GDS files, XORed 16 and failed it on its devices at 0.0000 (diff and poly),
-its four layers at 0.3540. What it cannot catch: a filler, which draws no diff, tap or poly,
-is judged on the four layers alone, so a kit filler re-framed with new rails passes (its li1
-and met1 are rails, like any filler's); and a cell that holds a kit cell beside devices of
-its own passes when the added devices change diff, tap or poly by the threshold or more.
+orientation and the offset) when any of three fractions, XOR area over union area, lies
+below the values table's `kit_copy_xor_fraction` (0.10):
+
+- devices: each of diff, tap and poly that the cell draws, judged on its own, the whole
+  cell at one placement, so that a kit cell moved into the 4.08 um frame with new met1
+  rails (and new li1) is caught by its transistors;
+- islands: the devices again, each island (a merged polygon of diff or of tap) placed on
+  its own, so that a kit cell ported to the taller frame by stretching (its pfet islands
+  moved away from its nfet islands, the gates lengthened across the gap) is caught. Each
+  island of the cell is paired with at most one island of the kit cell in the same well
+  (inside nwell or not), best-matching pairs first; XOR and union are summed over the pairs
+  on diff, on the gates (poly AND diff) and on tap, an island left unpaired counting whole,
+  and the greatest of those the cell draws is judged. The report names the orientation and
+  how far each paired island moved;
+- four layers: diff, poly, li1 and met1 summed, the measure of the specification (section
+  3.4), which re-framed and stretched copies pass because their new rails dominate met1.
+
+`uvkeep kitcopy` of the kit's inv_2 re-framed as the case `c-01-kitcopy-reframed` writes it,
+run on 2026-12-17, read 6129 kit cells in 555 GDS files, XORed 16 and failed it on its
+devices at 0.0000 (diff and poly), its four layers at 0.3540. Of the kit's nand2_1 stretched
+by 0.68 um as the case `c-03-kitcopy-stretched` writes it, run on 2026-12-18: XORed 36 kit
+cells and failed it on its islands at 0.0000 (diff and gates; the kit's inv_2 has the same
+islands and is named too), while its devices lie at 0.5652 and its four layers at 0.5735.
+The built cells, run the same day: INV_2's closest islands 0.2766 (the kit's inv_2), C2_1's
+0.3419, TAP_1's 0.4370. What it cannot catch: a filler, which draws no diff, tap or poly, is
+judged on the four layers alone, so a kit filler re-framed with new rails passes (its li1
+and met1 are rails, like any filler's); a cell that holds a kit cell beside devices of its
+own passes when the added devices change diff, tap, poly or gates by the threshold or more;
+and a port that changes the transistors themselves by the threshold or more passes: one that
+resizes them, splits an island's shared diffusion into two islands or joins two, or moves a
+transistor within its island. The pairing takes the best-matching pairs first; it is not
+searched over every pairing.
 
 `uvkeep lvs` also takes a cell and schematic from elsewhere, such as the kit's own
 `sky130_fd_sc_hd__inv_2` from its library GDS and its CDL or SPICE netlist. The gate
