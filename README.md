@@ -199,7 +199,8 @@ own passes when the added devices change diff, tap, poly or gates by the thresho
 and a port that changes the transistors themselves by the threshold or more passes: one that
 resizes them, splits an island's shared diffusion into two islands or joins two, or moves a
 transistor within its island. The pairing takes the best-matching pairs first; it is not
-searched over every pairing.
+searched over every pairing. The islands term does not ask where the islands lie relative to
+each other, so kit cells whose islands match the copy's are named beside the one copied.
 
 `uvkeep lvs` also takes a cell and schematic from elsewhere, such as the kit's own
 `sky130_fd_sc_hd__inv_2` from its library GDS and its CDL or SPICE netlist. The gate
