@@ -1,7 +1,10 @@
 """DRC contexts of the cells (specification 4.3): each cell placed between tap cells, and
-an abutment array: each cell beside itself and beside every other cell, in two rows, the
-second flipped about x so that the rows share a rail. `between_taps_of_gds` builds the first
-context for a cell read from a user's GDS (`uvkeep drc --between-taps`)."""
+an abutment array: each cell beside itself and beside every other cell, in a row and in a
+row flipped about x, and rows flipped about x sharing both rails with the rows beside them,
+where across each shared edge each cell faces itself and every other cell at every site
+offset at which their frames touch, along an edge or at a corner (signoff.abutment reads
+the array back and checks that it holds all of this). `between_taps_of_gds` builds the
+first context for a cell read from a user's GDS (`uvkeep drc --between-taps`)."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +16,7 @@ from uvkeep.template import template
 from uvkeep.views import gds
 
 TAP = "TAP_1"
+FILL = "FILL_1"      # one site: pads the rows of the facing segments
 
 
 def _span(c):
@@ -56,20 +60,56 @@ def between_taps(name, cells, tap=TAP):
     return top
 
 
-def abutment_rows(cells):
-    """Every ordered pair of cells side by side (each beside itself and every other),
-    with a tap cell after each pair, in a row and in a second row flipped about x; the
-    rows start and end with the first logic cell, as a placed row may."""
-    names = list(cells)
+def _site_um():
+    return template()["frame"]["site"]["width"] * template()["dbu_nm"] * 1e-3
+
+
+def _sites(c):
+    return round(_cell_width(c) / _site_um())
+
+
+def beside_sequence(names):
+    """Every ordered pair of cells side by side (each beside itself and every other), with
+    a tap cell after each pair; the row starts and ends with the first logic cell, as a
+    placed row may."""
     seq = []
     for a in names:
         for b in names:
             seq += [a, b, TAP]
-    seq = seq[:-1]  # the row ends with a logic cell (and row two, reversed, starts with one)
+    return seq[:-1]
+
+
+def facing_segments(cells):
+    """Two rows as lists of cell names, each segment of both rows starting with a tap cell:
+    in segment (a, b, k) the lower row holds a and the upper row b, k sites to the right of
+    a, padded with fill cells to equal widths; k runs over every offset at which the frames
+    of a and b touch (from b ending where a starts to b starting where a ends), for every
+    ordered pair (a, b)."""
+    low, up = [], []
+    for a in cells:
+        for b in cells:
+            wa, wb = _sites(cells[a]), _sites(cells[b])
+            for k in range(-wb, wa + 1):
+                la, lb = max(0, -k), max(0, k)
+                span = max(la + wa, lb + wb)
+                low += [TAP] + [FILL] * la + [a] + [FILL] * (span - la - wa)
+                up += [TAP] + [FILL] * lb + [b] + [FILL] * (span - lb - wb)
+    return low, up
+
+
+def abutment_rows(cells):
+    """The abutment array, five rows, each odd row flipped about x so that it shares its
+    top edge (VPWR) with the row below and its bottom edge (VGND) with the row above:
+    rows 0 and 1 hold the beside sequence, row 1 reversed; rows 2, 3 and 4 hold the facing
+    segments, row 4 as row 2, so that across the top edges (rows 2 and 3) each a faces each b
+    at offset k, and across the bottom edges (rows 3 and 4) each b faces each a at -k."""
+    seq = beside_sequence(list(cells))
+    low, up = facing_segments(cells)
     top = gdstk.Cell("abutment_array")
     h = template()["frame"]["height"] * template()["dbu_nm"] * 1e-3
-    _row(top, seq, cells, y=0.0)
-    _row(top, list(reversed(seq)), cells, y=2 * h, flip=True)
+    for r, names in enumerate([seq, list(reversed(seq)), low, up, low]):
+        flip = r % 2 == 1
+        _row(top, names, cells, y=(r + 1) * h if flip else r * h, flip=flip)
     return top
 
 

@@ -100,7 +100,7 @@ def verdict(res, kind):
 def run_draw(did, cell, others, out):
     """Run the gates on one cell in its own folder; returns {gate: verdict}, {gate: result}.
     DRC runs on the product's two contexts: the cell between TAP_1 cells, and the abutment
-    array (every cell beside every other, two rows), with the mutated cell in place."""
+    array (arrays.abutment_rows), with the mutated cell in place."""
     d = out / did
     d.mkdir(parents=True)
     cell_gds = gds.write([cell], d / f"{cell.name}.gds")

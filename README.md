@@ -47,9 +47,9 @@ What they need:
 `.ci/run` does the same on a CI machine, with an empty `HOME` and Debian's
 `/usr/bin/python3`: it installs the Debian packages above, checks that the EDA tools and the
 kit are there, runs `make venv`, `make library`, the cases handed over beside the checkout
-(`shared/cases/c-01-kitcopy-reframed`, `shared/cases/c-02-klayout-feol-offgrid` and
-`shared/cases/c-03-kitcopy-stretched`, each `run.sh` from the project's root; a missing case
-fails) and then the tests of `make test`
+(`shared/cases/c-01-kitcopy-reframed`, `shared/cases/c-02-klayout-feol-offgrid`,
+`shared/cases/c-03-kitcopy-stretched` and `shared/cases/c-04-abutment-flipped`, each
+`run.sh` from the project's root; a missing case fails) and then the tests of `make test`
 (without building the library a second time), prints the wall time of each stage and, at the end, the
 list of unmet figures, also when a stage failed. It fails when pytest runs no test, and stops
 with a failure after the specification's time limit (`ci.minutes_max`, 60 minutes).
@@ -149,6 +149,31 @@ tree, and plants in copies of INV_2 and C2_1 a poly stub 5 nm under the poly spa
 (poly.2, 0.21 um), which the KLayout and Magic gates fail naming poly.2, and a poly end
 1 nm off the 5 nm grid, which Magic's full style passes and the KLayout gate fails naming
 poly_OFFGRID; the same plants at the limit (the stub at 0.21 um, the end moved 5 nm) pass.
+
+The DRC gates run each cell between tap cells and in the abutment array
+(`src/uvkeep/arrays.py`): five rows, each odd row flipped about x, so that a flipped row
+shares its top edge (VPWR) with the row below and its bottom edge (VGND) with the row above.
+Rows 0 and 1 hold each cell beside itself and beside every other cell; rows 2 to 4 hold
+segments in which, across each shared edge, each cell faces itself and every other cell at
+every site offset at which their frames touch, along the edge or at a corner. `uvkeep.signoff.abutment` reads the array back
+from its GDS (the top cell's instances and each cell's prBoundary) and fails, naming each
+arrangement it lacks, unless it holds all of these: each ordered pair of cells beside each
+other in a row and in a flipped row, and each ordered pair facing across the top edges and
+across the bottom edges at each such site offset; a placement other than R0 or MX, a
+cell without a prBoundary or a frame off the site grid cannot be judged (exit 2).
+`tests/test_abutment.py` runs it on the built array and on arrays written by copies of the
+writer damaged by deliberate test-bug patches (`tests/cases/faults/array_*.patch`: no
+flipped rows, no cell beside itself, no cell beside another, facings at offset 0 alone, no
+row above the last flipped row), each of which fails naming what it left out; and it plants
+in copies of INV_2 and C2_1 faults that only one arrangement exposes (poly ends 80 nm from
+the top or the bottom edge, 0.16 um from the facing row's under poly.2's 0.21 um; met1 stubs
+65 nm from a side edge, 0.13 um from the neighbour's under the met1 spacing of 0.14 um):
+both decks fail the array naming the rule, pass each planted cell between tap cells, and
+pass the array with the ends at 105 nm and the stubs at 70 nm. The array on the built cells
+(INV_2, C2_1, TAP_1, FILL_1), written by `make library` on 2026-12-18, holds 1630 placed
+cells: 16 of 16 pairs beside each other in each kind of row, 112 of 112 facings across each
+edge; `uvkeep drc build/ctx/abutment_array.gds --top abutment_array --deck magic`, run the
+same day, found 0 errors in 3.6 s, and with `--deck klayout` 0 errors in 5.8 s.
 
 Each command exits 0 on a pass, 1 on a failed verdict and 2 when it cannot run (a missing
 tool, file or report section, a file that is not what it should be, a tool's complaint, a
@@ -272,7 +297,8 @@ the block; `tests/test_block_loops.py` plants one (a copy whose cut list drops a
 - `src/uvkeep/cdl`: the CDL schematics, written as source.
 - `src/uvkeep/views`: the view writers (GDS, LEF, Liberty, Verilog, report, datasheet).
 - `src/uvkeep/signoff`: the sign-off gates (DRC with Magic, the KLayout deck and the
-  template's rules; LVS; post-extraction; kit-copy XOR; STA read).
+  template's rules; the abutment array's arrangements; LVS; post-extraction; kit-copy XOR;
+  STA read).
 - `src/uvkeep/arrays.py`: the DRC contexts (each cell between tap cells, the abutment array).
 - `src/uvkeep/char`: the ngspice characterisation benches (`arcs.py`), the independent
   bench the Liberty gate checks them with (`independent.py`: its own Magic extraction, stimulus,

@@ -16,6 +16,12 @@ The `klayout_without_*` patches leave one rule group of the kit's KLayout deck (
 requires the gate to stop as could-not-run (exit 2), naming that group and rules of it,
 where the undamaged copy passes.
 
+The `array_*` patches leave one arrangement out of the abutment array that
+`src/uvkeep/arrays.py` writes (the rows flipped about x, each cell beside itself, each cell
+beside another, the facings at offsets other than 0, the row above the last flipped row);
+tests/test_abutment.py requires the abutment check to fail naming what was left out, where
+the undamaged copy passes.
+
 ## remake.py
 
 Rewrites the patches whose context moves with the product (the DRC spacing patches, the
