@@ -779,3 +779,14 @@ def test_stretched_kit_cells_flagged_own_cells_pass(tmp_path):
         r = kitcopy.run(built("gds", f"{own}.gds"), own, workdir=tmp_path / "runs")
         assert r.exit_code == 0 and not copies(r), r.summary()
         assert r.closest_islands.fraction > 2 * F, r.summary()
+
+
+def test_every_copy_listed(tmp_path):
+    """Twelve kit cells equal to the checked one: each is named in COPY lines, on each term,
+    none left out of the report."""
+    kit = kit_file(tmp_path, [(f"K{k:02d}", SHAPE) for k in range(12)])
+    gds = write(tmp_path / "MINE.gds", "MINE", SHAPE)
+    r = kitcopy.run(gds, "MINE", kit_dirs=[kit], workdir=tmp_path / "runs")
+    got = copies(r)
+    want = {(t, f"K{k:02d}", o) for k in range(12) for t, os in SHAPE_ORIENTS.items() for o in os}
+    assert set(got) == want, r.summary()

@@ -401,7 +401,7 @@ class KitCopyResult(Verdict):
             m = self.closest_summed
             lines.append(f"  closest four layers ({', '.join(SUMMED)}, summed): {m.where()} "
                          f"fraction {m.fraction:.4f} ({m.layers(SUMMED)})")
-        for term, m in self.flagged[:10]:
+        for term, m in self.flagged:          # every one: none is left unnamed
             names = {"devices": self.devices, "islands": self.island_layers}.get(term, SUMMED)
             lines.append(f"  COPY ({term}): {m.where()} fraction {m.fraction:.4f} "
                          f"({m.layers(names)})")
