@@ -644,18 +644,27 @@ def test_cell_empty_on_the_four_layers_fails(tmp_path):
 
 # ---------------------------------------------------------------- the kit's own cells, re-framed
 
-def reframe_kit_cell(path, kit_lib, kit_cell, name, dy, mirror=False, new_li1=False):
-    """A kit cell flattened, moved up by dy nm (or mirrored about x into the frame), its met1
-    replaced by two 0.48 um rails of a 4.08 um frame as wide as the cell rounded up to the
-    0.46 um site, with a new boundary (and, new_li1, its li1 replaced by two strips)."""
+def kit_cell_copy(kit_lib, kit_cell):
+    """(layout, cell): the kit cell copied with its hierarchy into a layout of its own, at
+    the kit file's database unit, as a cell named kit_tmp."""
     import klayout.db as db
     src = db.Layout()
     src.read(str(kit_lib))
     ly = db.Layout()
     ly.dbu = src.dbu
-    top, tmp = ly.create_cell(name), ly.create_cell("kit_tmp")
+    tmp = ly.create_cell("kit_tmp")
     tmp.copy_tree(src.cell(kit_cell))
-    width = -(-src.cell(kit_cell).bbox().width() // 460) * 460
+    return ly, tmp
+
+
+def reframe_kit_cell(path, kit_lib, kit_cell, name, dy, mirror=False, new_li1=False):
+    """A kit cell flattened, moved up by dy nm (or mirrored about x into the frame), its met1
+    replaced by two 0.48 um rails of a 4.08 um frame as wide as the cell rounded up to the
+    0.46 um site, with a new boundary (and, new_li1, its li1 replaced by two strips)."""
+    import klayout.db as db
+    ly, tmp = kit_cell_copy(kit_lib, kit_cell)
+    top = ly.create_cell(name)
+    width = -(-tmp.bbox().width() // 460) * 460
     t = db.Trans(db.Trans.M0, db.Vector(0, 4080 - dy)) if mirror else db.Trans(db.Vector(0, dy))
     top.insert(db.CellInstArray(tmp.cell_index(), t))
     top.flatten(True)
@@ -709,12 +718,7 @@ def stretch_kit_cell(path, kit_lib, kit_cell, name, dy, orient):
     across the cut (gates, straps, wells) lengthened across the gap; met1 replaced by two
     0.48 um rails, a new boundary, the whole turned to `orient`."""
     import klayout.db as db
-    src = db.Layout()
-    src.read(str(kit_lib))
-    ly = db.Layout()
-    ly.dbu = src.dbu
-    tmp = ly.create_cell("kit_tmp")
-    tmp.copy_tree(src.cell(kit_cell))
+    ly, tmp = kit_cell_copy(kit_lib, kit_cell)
     tmp.flatten(True)
     box = tmp.bbox()
     spans = sorted((p.bbox().bottom, p.bbox().top)
